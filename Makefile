@@ -1,0 +1,47 @@
+# tupnbl build, tests and main runs
+
+IVERILOG ?= iverilog
+VVP ?= vvp
+PYTHON ?= python3
+IVFLAGS = -g2012
+
+RTL = rtl/tupnbl_ctrl.sv rtl/tupnbl_cal.sv
+LOGIC_TESTS = tests/logic/core_stub.sv tests/logic/tb_ctrl.sv
+
+.PHONY: setup all logic test test-python test-logic march signoff clean
+
+all: logic build/logic_tests.vvp
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+logic: build/march.vvp
+
+# The bench and test files go first, so their timescale also covers the RTL.
+build/march.vvp: benches/soc_driver.sv $(RTL) | build
+	$(IVERILOG) $(IVFLAGS) -s tupnbl_soc -o $@ benches/soc_driver.sv $(RTL)
+
+build/logic_tests.vvp: $(LOGIC_TESTS) $(RTL) | build
+	$(IVERILOG) $(IVFLAGS) -s tb_ctrl -o $@ $(LOGIC_TESTS) $(RTL)
+
+test: test-python test-logic
+
+test-python:
+	$(PYTHON) -m pytest -q tests
+
+test-logic: build/logic_tests.vvp
+	$(VVP) -n build/logic_tests.vvp
+
+# Whole macro at tt: response, calibrated code and read-back
+march: logic
+	signoff sim signoff/tupnbl.toml march --corner tt
+	@grep -h -E "^response row|^cal_code|^cal_fail|^cells_ok" build/signoff/tupnbl.sim.march/spec/march/tt_sample_1/run.log
+
+signoff: all
+	signoff run signoff/tupnbl.toml
+
+build:
+	mkdir -p build
+
+clean:
+	rm -rf build

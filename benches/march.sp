@@ -1,0 +1,67 @@
+* march: start-up, power-up read, calibration, complement and original written to every row and read back
+.include spice/column.sp
+.include spice/replica_column.sp
+.include spice/array.sp
+.include spice/tupnbl_core.sp
+.include benches/soc_link.inc
+
+.param tcycle=20n
+
+* supply and clock
+Vdd vdd 0 {vdd}
+Vclk clk_src 0 PULSE(0 {vdd} 10n 100p 100p {tcycle/2-100p} {tcycle})
+Rclk clk_src clk 200
+Vrst rst_src 0 PWL(0 0 30n 0 30.1n {vdd})
+Rrst rst_src rst_n 500
+
+XCORE vdd 0 clk a0 a1 a2 a3 rd wr clr rwr rdata code0 code1 code2
++ din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 rq ramp_en hdr_n vclamp tupnbl_core
+
+* SoC input pins on Q
+Cq0 q0 0 3f
+Cq1 q1 0 3f
+Cq2 q2 0 3f
+Cq3 q3 0 3f
+Cq4 q4 0 3f
+Cq5 q5 0 3f
+Cq6 q6 0 3f
+Cq7 q7 0 3f
+Cq8 q8 0 3f
+Cq9 q9 0 3f
+Cq10 q10 0 3f
+Cq11 q11 0 3f
+Cq12 q12 0 3f
+Cq13 q13 0 3f
+Cq14 q14 0 3f
+Cq15 q15 0 3f
+
+.csparam vhalf={vdd/2}
+
+.control
+set num_threads=1
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  save v(xcore.xarr.xcol{$c}.bl) v(xcore.xarr.xcol{$c}.blb)
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    save v(xcore.xarr.xcol{$c}.xc{$r}.q) v(xcore.xarr.xcol{$c}.xc{$r}.qb)
+  end
+end
+save v(puf_valid) v(ready) v(xcore.vdda)
+tran 1n 6.6u
+
+* settled states just before the power-up read opens row 0
+meas tran t_valid when v(puf_valid)=$&vhalf rise=1
+let t_settled = t_valid - 25n
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    meas tran cell_{$r}_{$c} find v(xcore.xarr.xcol{$c}.xc{$r}.q)-v(xcore.xarr.xcol{$c}.xc{$r}.qb) at=$&t_settled
+  end
+end
+
+* bit-line low in memory mode, at the calibrated code
+meas tran t_ready when v(ready)=$&vhalf rise=1
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  meas tran blmin_{$c}_0 min v(xcore.xarr.xcol{$c}.bl) from=$&t_ready to=6.6u
+  meas tran blmin_{$c}_1 min v(xcore.xarr.xcol{$c}.blb) from=$&t_ready to=6.6u
+end
+.endc

@@ -1,0 +1,130 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and
+the plan. Each finding below was worked as a concrete case, and the plan was changed where the case
+held. A second reading of the plan later added the cases S1 to S3. The last column names the test or
+run that covers each finding. Where that test still fails, the row says so and the project's pending
+list carries the miss.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 1.08 V a boost step is about 27 mV, so code 7 gives about -190 mV. A replica that needs
+       about -180 mV leaves 9 mV to spare, and the replica's own mismatch sends many good parts to
+       CAL_FAIL.
+     - Serious
+     - Keep the step and C_NEG. Weaken the cell's pull-up until the replica writes both polarities at
+       code 5 or less at sf_cold with 3 sigma of its own mismatch.
+     - Bench ``wmargin``, project row ``replica_write_need`` (code 5 or less at sf_cold over 16 seeds),
+       and the rows ``calibration`` and ``write_readback`` at every corner.
+   * - R2
+     - After the kick NEG floats, and the flipping cell pushes about 6 fC into it. On 85 fF that is
+       71 mV, more than two steps, so a code 7 write fails.
+     - Serious
+     - C_NEG of about 250 fF (40 unit capacitors of the bank's size), so the droop costs at most one
+       step.
+     - Bench ``wmargin`` prints ``neg_droop_mv`` during the flip; row ``bitline_low`` still holds at
+       -250 mV.
+   * - R3
+     - A 1.14 um square MIM is under the kit's minimum area, and the Magic generator draws nothing under
+       2 x 2 um. With 6.3 fF units in a 114 fF divider, code 4 at 1.32 V gives -293 mV.
+     - Serious
+     - The unit is the generator's 2 x 2 um capacitor. The fixed NEG load is sized for the smallest
+       bit-line with the MIM at wcs. The bank sits over the array or in two rows.
+     - Row ``bitline_low`` at every corner (ff_hot carries the bcs capacitors). The column's DRC and
+       the crossing run at 1.32 V with the MIM at wcs come with the drawn column.
+   * - R4
+     - About 33,000 time points of a 2,800-transistor netlist at 20 ms each is 11 to 16 minutes a march
+       run, and ten runs would overrun the 30-minute CI.
+     - Serious
+     - Budget 8 minutes a march run at tt, 12 at most. Delays come from a few long-channel or RC stages,
+       the core idles through the ramp, and only probed nodes are saved.
+     - The run time of every bench, read from the signoff report and recorded in the README.
+   * - R5
+     - At ff_hot the 272 cells come near 1.4 uA, and the periphery's off width adds 0.5 to 1.3 uA, so
+       standby breaks 2 uA.
+     - Serious
+     - Budget by off width from one-cell and one-gate runs. Stacked or sg13_hv devices on every path
+       that is off in standby. Cell NMOS at minimum length. The controller stays small and its leakage
+       is quoted from the flow.
+     - Row ``standby`` at ff_hot; the bench also prints ``cell_leak_na``.
+   * - R6
+     - A controller that re-registers CEN, WEN, A and D clocks 44 flip-flops every cycle, about 66 uA,
+       which with the core breaks 90 uA.
+     - Serious
+     - The core latches its own inputs at CLK rise. In memory mode the controller is a mux and its
+       clock is gated.
+     - Row ``supply`` on the core. The flow's power figure for the controller comes with the flow.
+   * - R7
+     - A ramp set by a switched PMOS current runs 1.4 us to 2.8 us over supply and temperature, and at
+       85 C the array leakage eats much of a soft-start current.
+     - Minor
+     - A clocked switched-capacitor feeder, whose ramp is set by a capacitor ratio and the clock.
+     - Bench ``puf`` prints ``ramp_us`` at each of the five conditions; row ``function`` at ff_hot and
+       fs_hot, where VDDA may stall and the main header finishes it.
+   * - R8
+     - With SAE timed for 1.2 ns at ss_cold, a typical cell discharges the bit-line by about 1 V on
+       every read, so a read costs nearly a write.
+     - Minor
+     - SAE is timed for 150 mV of split at the weakest case, and the wordline falls at SAE.
+     - Rows ``supply`` and ``read_access``.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The detector is one near-minimum cell. A replica that is 2.5 sigma easy at sf_cold calibrates
+       about two steps above the array's mean need, while the hardest of 512 cell writes needs about
+       three. That cell does not write, and CAL_FAIL stays low. ``wmargin`` never compares the replica
+       with the array's worst cell, and ``march`` sees only two replicas per corner.
+     - Serious
+     - Open. The suggested fix tests several replica cells in turn without lowering the code, and makes
+       ``wmargin`` show over mismatch that the final code writes the hardest of 256 cells. It changes
+       the calibrator and the replica column, so it waits for its own review of the changed plan.
+     - Not covered yet; listed as pending.
+   * - S2
+     - ``march`` wrote each cell once, to the complement of its power-up state. A cell that powers up
+       with Q = 1 and has a weak access device on the QB side writes 0 but may never write 1 again, and
+       still counted as good.
+     - Serious
+     - After the complement is read back, the SoC-side driver writes the original response to every row
+       and reads it back. A cell counts in ``cells_ok`` only if both writes read back.
+     - Row ``write_readback`` (``march.cells_ok``) at every corner.
+   * - S3
+     - No transistor run clears cells that hold data before the power-up read. After a warm restart a
+       node that held 1 decays only to about a threshold, and at -20 C only the CLR access removes the
+       rest. A CLR that works on one bit-line only would pass every row.
+     - Serious
+     - A run at each corner that loads the complement of the response, repeats clear and ramp, and
+       requires the same response.
+     - Not covered yet; listed as pending.
+
+Cases worked that held
+----------------------
+
+Reset in the middle of a boost only cancels it. The clear phase pulls both nodes low symmetrically. The
+calibrator handles a replica already in the target state, code 0 writing at once and code 7 failing,
+because it always writes the complement of RQ. Junctions at -250 mV leak at most about 0.4 nA at 85 C.
+Unselected cells on a boosted bit-line see negligible leakage, because high codes occur only cold. A cell
+left metastable by the ramp resolves in about 40 ns. The handshake on CLK fall and rise and the read
+timing close with margin.

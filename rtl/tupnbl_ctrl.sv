@@ -1,0 +1,151 @@
+// Start-up sequencer and memory-mode mux for tupnbl. After reset, or a PUF_REQ
+// once READY is high, it clamps and clears the array, ramps the array supply,
+// turns on the main header, reads the 16 power-up words and runs the boost
+// calibrator, driving the core itself and launching on CLK fall. Once READY is
+// high the SoC's CEN, WEN, A and D pass straight through to the core.
+
+module tupnbl_ctrl (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        CEN,
+    input  logic        WEN,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    input  logic        PUF_REQ,
+    output logic        READY,
+    output logic        PUF_VALID,
+    output logic        CAL_FAIL,
+    output logic [2:0]  CAL_CODE,
+
+    output logic [3:0]  CORE_A,
+    output logic        RD,
+    output logic        WR,
+    output logic        CLR,
+    output logic        RWR,
+    output logic        RDATA,
+    output logic [2:0]  CODE,
+    output logic [15:0] DIN,
+    output logic        RAMP_EN,
+    output logic        HDR_N,
+    output logic        VCLAMP,
+    input  logic        RQ
+);
+
+    localparam logic [2:0] DRAIN  = 3'd0;
+    localparam logic [2:0] CLEAR  = 3'd1;
+    localparam logic [2:0] RAMP   = 3'd2;
+    localparam logic [2:0] MAIN   = 3'd3;
+    localparam logic [2:0] READ   = 3'd4;
+    localparam logic [2:0] CAL    = 3'd5;
+    localparam logic [2:0] MEMORY = 3'd6;
+
+    logic [1:0] reset_sync;
+    logic       rst_n;
+    logic [2:0] phase;
+    logic [2:0] phase_next;
+    logic [6:0] count;
+    logic [3:0] row;
+    logic       last;
+    logic       active;
+    logic       cal_rdata;
+    logic       cal_finish;
+
+    // reset, asserted at once and released on a falling edge
+    always_ff @(negedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+    assign rst_n = reset_sync[1];
+
+    // Every flop is enabled only during start-up or on a PUF_REQ, which stands
+    // in for a clock gate in memory mode.
+    assign active = (phase != MEMORY) || PUF_REQ;
+
+    // phase lengths
+    always_comb begin
+        case (phase)
+            DRAIN:   last = (count == 7'd3);
+            CLEAR:   last = (count == 7'd15);
+            RAMP:    last = (count == 7'd127);
+            MAIN:    last = (count == 7'd3);
+            READ:    last = (count == 7'd15);
+            default: last = 1'b0;
+        endcase
+    end
+
+    always_comb begin
+        case (phase)
+            DRAIN:   phase_next = last ? CLEAR : DRAIN;
+            CLEAR:   phase_next = last ? RAMP : CLEAR;
+            RAMP:    phase_next = last ? MAIN : RAMP;
+            MAIN:    phase_next = last ? READ : MAIN;
+            READ:    phase_next = last ? CAL : READ;
+            CAL:     phase_next = cal_finish ? MEMORY : CAL;
+            MEMORY:  phase_next = PUF_REQ ? DRAIN : MEMORY;
+            default: phase_next = DRAIN;
+        endcase
+    end
+
+    // sequencer
+    always_ff @(negedge CLK or negedge rst_n) begin
+        if (!rst_n) begin
+            phase     <= DRAIN;
+            count     <= 7'd0;
+            READY     <= 1'b0;
+            PUF_VALID <= 1'b0;
+            HDR_N     <= 1'b1;
+            VCLAMP    <= 1'b1;
+            RAMP_EN   <= 1'b0;
+        end else if (active) begin
+            phase     <= phase_next;
+            count     <= (phase_next != phase || phase >= CAL) ? 7'd0 : count + 7'd1;
+            READY     <= (phase_next == MEMORY);
+            PUF_VALID <= (phase == READ);
+            HDR_N     <= (phase_next == DRAIN || phase_next == CLEAR || phase_next == RAMP);
+            VCLAMP    <= (phase_next == DRAIN || phase_next == CLEAR);
+            RAMP_EN   <= (phase_next == RAMP);
+        end
+    end
+
+    tupnbl_cal calibrator (
+        .CLK    (CLK),
+        .RST_N  (rst_n),
+        .CLEAR  (phase < CAL),
+        .START  (phase == READ && last),
+        .RUN    (phase == CAL),
+        .RQ     (RQ),
+        .RDATA  (cal_rdata),
+        .CODE   (CAL_CODE),
+        .FAIL   (CAL_FAIL),
+        .FINISH (cal_finish)
+    );
+
+    assign row = count[3:0];
+
+    // Core controls. In start-up they change only on CLK fall, and the core's
+    // input latches close on CLK rise.
+    always_comb begin
+        if (READY) begin
+            CORE_A = A;
+            RD     = !CEN && WEN;
+            WR     = !CEN && !WEN;
+            CLR    = 1'b0;
+            RWR    = 1'b0;
+            RDATA  = 1'b0;
+            DIN    = D;
+        end else begin
+            CORE_A = (phase == CLEAR || phase == READ) ? row :
+                     (phase == CAL) ? 4'd15 : 4'd0;
+            RD     = (phase == READ);
+            WR     = 1'b0;
+            CLR    = (phase == CLEAR);
+            RWR    = (phase == CAL);
+            RDATA  = (phase == CAL) && cal_rdata;
+            DIN    = 16'h0000;
+        end
+    end
+    assign CODE = CAL_CODE;
+
+endmodule

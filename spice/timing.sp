@@ -1,0 +1,127 @@
+* access timing, started on CLK rise
+.subckt timing CLK RD WR RWR CLR PCH_N WLEN SAE WE RWE BST NCLAMP VDD VSS
+
+* clock buffer
+XMP1 CLK_N CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN1 CLK_N CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP2 CLKD CLK_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN2 CLKD CLK_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* access start, low while CLKD and any command are high
+* The series PMOS only matter while the commands change in the low phase, so they stay small.
+XMP3 START_N CLKD VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP4 S1 RD VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP5 S2 WR S1 VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP6 S3 RWR S2 VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP7 START_N CLR S3 VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN3 START_N CLKD SN VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN4 SN RD VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN5 SN WR VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN6 SN RWR VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMN7 SN CLR VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* precharge release, 51 precharge gates and the wire
+* Drivers that sit high-side off in standby use 0.16 um PMOS, which leak half as much for the same drive.
+XMP8 PCH_N START_N VDD VDD sg13_lv_pmos w=2.5u l=0.16u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMN8 PCH_N START_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* sense delay, rppd into a MIM, reset hard in the low phase
+* An rppd delay moves by about 10% over the corners, a gate chain by two to one.
+* The resistor's own capacitance is a good part of the load, so retune lengths by simulation.
+XMP9 RC1 START_N VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XR1 RC1 T1 VSS rppd w=0.5u l=70u
+XC1 T1 VSS cap_cmim w=3u l=3u
+XMN9 T1 START_N VSS VSS sg13_lv_nmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* write pulse delay, same construction
+XMP10 RC2 START_N VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XR2 RC2 T2 VSS rppd w=0.5u l=222u
+XC2 T2 VSS cap_cmim w=4u l=4u
+XMN10 T2 START_N VSS VSS sg13_lv_nmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* ramp detectors, long devices to limit the crowbar current on the slow input
+XMP11 D1_N T1 VDD VDD sg13_lv_pmos w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN11 D1_N T1 VSS VSS sg13_lv_nmos w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP12 D1 D1_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN12 D1 D1_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP13 D2X T2 VDD VDD sg13_lv_pmos w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN13 D2X T2 VSS VSS sg13_lv_nmos w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP14 D2 D2X VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN14 D2 D2X VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP15 D2_N D2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN15 D2_N D2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* sense enable on reads, from D1 until D2
+XMP16 SAE_N RD VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP17 SAE_N D1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP18 SAE_N D2_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN16 SAE_N D1 E1 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN17 E1 RD E2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN18 E2 D2_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* SAE driver, 16 sense amplifiers
+XMP19 SAE SAE_N VDD VDD sg13_lv_pmos w=2.5u l=0.16u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMN19 SAE SAE_N VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wordline enable, from precharge release until SAE or D2
+* Taking PCH_N from the driven line keeps the wordline off until the precharge has let go.
+XMP20 WLEN_N PCH_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP21 WLEN_N SAE_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP22 WLEN_N D2_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN20 WLEN_N PCH_N F1 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN21 F1 SAE_N F2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN22 F2 D2_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* WLEN driver, 16 row gates and the replica latch
+XMP23 WLEN WLEN_N VDD VDD sg13_lv_pmos w=2.5u l=0.16u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMN23 WLEN WLEN_N VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* boost window, low while (WR or RWR), D1 and WLEN are high
+* WLEN is taken from the driven line, so the clamp closes only after the wordline enable has fallen.
+XMP24 BOOST_N D1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP25 BOOST_N WLEN VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP26 B0 WR VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP27 BOOST_N RWR B0 VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN24 BOOST_N WLEN G1 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN25 G1 D1 G2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN26 G2 WR VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN27 G2 RWR VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* clamp control, 17 drivers
+XMP28 B1 BOOST_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN28 B1 BOOST_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP29 NCLAMP B1 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMN29 NCLAMP B1 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* boost, three stages behind the driven NCLAMP so that it rises after the clamp opens and falls after it closes
+XMP30 B2 NCLAMP VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN30 B2 NCLAMP VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP31 B3 B2 VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMN31 B3 B2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* BST drives the plate gates of 17 banks, about 160 fF
+XMP32 BST B3 VDD VDD sg13_lv_pmos w=5.0u l=0.16u as=1.70p ad=1.70p ps=10.68u pd=10.68u
+XMN32 BST B3 VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* write enables, up after the precharge lets go and down on CLK fall, before it returns
+XMP33 WE_N CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP34 WE_N PCH_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP35 H0 WR VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP36 WE_N CLR H0 VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN33 WE_N CLK H1 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN34 H1 PCH_N H2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN35 H2 WR VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN36 H2 CLR VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* WE driver, 16 write drivers
+XMP37 WE WE_N VDD VDD sg13_lv_pmos w=2.5u l=0.16u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMN37 WE WE_N VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+XMP38 RWE_N CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP39 RWE_N PCH_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP40 RWE_N RWR VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN38 RWE_N CLK J1 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN39 J1 PCH_N J2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN40 J2 RWR VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* RWE driver, one write driver
+XMP41 RWE RWE_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN41 RWE RWE_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends timing

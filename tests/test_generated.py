@@ -1,0 +1,10 @@
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+import restart_deck  # noqa: E402
+
+
+def test_restart_deck_matches_its_generator():
+    assert (ROOT / "benches/restart.sp").read_text() == restart_deck.deck()

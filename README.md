@@ -1,0 +1,101 @@
+# tupnbl
+
+tupnbl is a 16 x 16 dual-mode SRAM macro on IHP SG13G2. At start-up the array supply is cut, cleared and
+ramped, and the power-up state of the 256 cells is read out as a device key. The same cells then hold 256
+bits of working data. The cells are near-minimum sg13_lv devices, so a negative bit-line write assist, whose
+strength a calibrator sets at every start-up from a replica column, keeps every cell writable down to
+1.08 V. Everything runs from one 1.08 to 1.32 V supply at a 50 MHz clock, from -20 to 85 C.
+
+This is the first cut: every block is a hand-written SPICE subcircuit on the kit's devices, the controller
+and calibrator are synthesisable SystemVerilog, and the whole macro runs in ngspice with the logic in Icarus
+through d_cosim. Nothing is drawn yet, so every figure below comes from the schematic.
+
+## Block diagram
+
+```
+   SoC:  CLK RST_N CEN WEN A[3:0] D[15:0] PUF_REQ         READY PUF_VALID CAL_FAIL CAL_CODE[2:0]   Q[15:0]
+              |                                               ^                                    ^
+   +----------v-----------------------------------------------+----+                               |
+   | tupnbl_ctrl + tupnbl_cal: start-up sequencer, calibrator,     |                               |
+   | memory-mode mux                                               |                               |
+   +----+-------------------------------------+--------------+-----+                               |
+        | RAMP_EN HDR_N VCLAMP                 | A RD WR CLR  | RQ                                  |
+   +----v---------+                  +---------v------------+-+---+  RWR RDATA DIN CODE            |
+   | array_header |                  | input_latch x 25, timing (PCH_N WLEN SAE WE RWE BST  |        |
+   | main header, |                  | NCLAMP)                                              |        |
+   | ramp feeder, |                  +----+---------------------+---------------------------+        |
+   | clamp        |                       | WLEN, A             | column controls                    |
+   +------+-------+                  +----v---------+   +------v-----------------------------------+-+
+          | VDDA                     | row_decoder  |WL | 16 x column: 16 bitcell, precharge,         |-- Q
+          +------------------------->|              |-->|   write_driver (NEG, cap bank), sense_amp   |
+                                     +--------------+   | replica_column: 16 bitcell_replica,         |-- RQ
+                                                        |   precharge, write_driver, detector         |
+                                                        +---------------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+Two commands do all the set-up on a fresh machine of this project's kind (IHP SG13G2 kit under `$PDK_ROOT`,
+ngspice, Icarus Verilog and the `signoff` command on the path). The first runs the main job, the march at
+tt: it prints the 256-bit response, the calibrated code and the read-back result. The second passes the
+tests (the Python measurement code and the controller's quick Icarus tests).
+
+```
+make setup march
+make setup test
+```
+
+## Sign-off
+
+`signoff` is the project's sign-off tool and the project needs it installed. `signoff run
+signoff/tupnbl.toml` runs every bench of the configuration at the specification's corners and holds each
+figure to the locked limits. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed stands in `signoff/pending`, the one list of what is not met or not built
+yet, which CI prints. `.ci/run` builds everything, runs the tests above, and then runs `signoff run` whole on
+each configuration in `signoff/`.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| CLK | in | 50 MHz clock; the core latches its inputs at CLK rise and runs one access in the high phase |
+| RST_N | in | asynchronous reset, active low; starts the start-up sequence |
+| CEN, WEN | in | chip enable and write enable, active low, memory mode |
+| A[3:0] | in | row address |
+| D[15:0] | in | write data |
+| PUF_REQ | in | in memory mode, runs the start-up sequence again (working data is lost); ignored during start-up |
+| Q[15:0] | out | read data and, while PUF_VALID is high, the response word of one row |
+| READY | out | start-up done, memory mode |
+| PUF_VALID | out | a response word is on Q, rows 0 to 15 in turn |
+| CAL_FAIL | out | the replica did not write at code 7 |
+| CAL_CODE[2:0] | out | calibrated boost code |
+
+## Start-up
+
+| phase | cycles | what happens |
+|---|---|---|
+| clear | 4 + 16 | header off and VDDA clamped, then each row in turn opened with CLR, so both bit-lines pull both storage nodes to 0 V |
+| ramp | 128 | clamp off, the clocked switched-capacitor feeder raises VDDA in about 2 us |
+| main | 4 | main header on |
+| power-up read | 16 | rows 0 to 15 read through the sense amplifiers, each word marked by PUF_VALID |
+| calibration | 16 or fewer | the replica detector is written to the complement of RQ and back at codes 0, 1, 2 and so on; the first code that writes both ways plus one is kept, saturating at 7 |
+| memory | | READY high; CEN, WEN, A and D pass to the core |
+
+During start-up the controller drives the core itself and ignores CEN and PUF_REQ, so the SoC waits for
+READY. Once READY is high the controller's flip-flops hold, so it draws only leakage in memory mode.
+
+## Files
+
+| folder | contents |
+|---|---|
+| `spice/` | one subcircuit a file: bitcell, bitcell_replica, precharge, sense_amp, write_driver, replica_column, row_decoder, array_header, input_latch, timing, and the parents column, array and tupnbl_core |
+| `rtl/` | tupnbl_ctrl.sv and tupnbl_cal.sv |
+| `benches/` | ngspice decks of the signoff benches, and the SoC-side logic that the march runs in d_cosim |
+| `python/` | hamming.py (fractional Hamming distance, flipped and ones shares), the march figures and the PUF bench |
+| `tests/` | pytest tests, the controller's Icarus quick tests, planted faults in `tests/faults/` |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `doc/` | the design review table and the log of design failures |
