@@ -47,7 +47,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 save v(puf_valid) v(ready) v(xcore.vdda)
-tran 1n 6.6u
+tran 1n 5.8u 0 5n
 
 * settled states just before the power-up read opens row 0
 meas tran t_valid when v(puf_valid)=$&vhalf rise=1
@@ -61,7 +61,7 @@ end
 * bit-line low in memory mode, at the calibrated code
 meas tran t_ready when v(ready)=$&vhalf rise=1
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran blmin_{$c}_0 min v(xcore.xarr.xcol{$c}.bl) from=$&t_ready to=6.6u
-  meas tran blmin_{$c}_1 min v(xcore.xarr.xcol{$c}.blb) from=$&t_ready to=6.6u
+  meas tran blmin_{$c}_0 min v(xcore.xarr.xcol{$c}.bl) from=$&t_ready to=5.8u
+  meas tran blmin_{$c}_1 min v(xcore.xarr.xcol{$c}.blb) from=$&t_ready to=5.8u
 end
 .endc

@@ -25,10 +25,12 @@ C_NEG too large
   ff_hot.
 
 PUF bench far over its run time
-  The first PUF deck took over 10 minutes for the first of its five conditions. Cause: about 2,850 PSP
+  The first PUF deck took over 10 minutes for the first of its five conditions. Cause: about 2,900 PSP
   devices cost about 20 ms an iteration, and every clock edge of the ramp costs about 14 time points of
   three iterations each. Fix so far: the bench clamps for 100 ns instead of 400 ns (the clamp only needs
-  VDDA and the cells at 0 V, which the operating point already gives), and the time step may grow to 5 ns.
+  VDDA and the cells at 0 V, which the operating point already gives), the time step may grow to 5 ns, and
+  the five conditions run as five ngspice processes of one thread each. Every process reads the same
+  netlist with the same seed, so all five see the same mismatch draw.
 
 Transient stopped at the first clear access
   With the simulator's default trapezoidal integration, the march run stopped with "timestep too small"
@@ -42,3 +44,18 @@ Ramp transient stopped on the clock node
   the run stopped 400 ns into the ramp with the clock node named as the trouble. The node had a time
   constant far below a picosecond. Fix: the bench now loads the clock with the rest of the core's clock
   net (40 fF), and the core itself carries a 30 fF clock-spine wire estimate.
+
+Core benches stopped while the supply came up
+  The read bench first ramped VDD from 0 V with the header on, so that the cells would wake in random
+  states, and the run stopped at 64 ns with the clock input named as the trouble node. Fix: the read,
+  supply and standby benches start at full supply, and every row they read is written first.
+
+March far over its run-time budget
+  The architecture allows a march run 8 minutes at tt, 12 at most. The first whole-macro runs converge
+  only with Gear integration at a relative tolerance of 1e-4 (and 5e-4 in a trial), and then take about
+  eight time points a nanosecond at five Newton iterations a point, each iteration about 25 ms for the
+  3,400 PSP devices of the core. That is close to a second of CPU for every simulated nanosecond, about
+  90 minutes for the 5.8 us march. KLU cut the load time of one trial by about a quarter but not the
+  count of points, and restoring the analog time-step tolerance for the XSPICE bridges (trtol 7) stopped
+  the run at 0.36 ns. Not fixed yet. The march bench keeps the 12-minute budget as
+  its time-out, so in CI every march row stays open on the pending list.
