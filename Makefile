@@ -32,10 +32,12 @@ test-python:
 test-logic: build/logic_tests.vvp
 	$(VVP) -n build/logic_tests.vvp
 
-# Whole macro at tt: response, calibrated code and read-back
+# Whole macro at tt: response, calibrated code and read-back. The configuration's 12-minute
+# run-time budget is lifted here, because a march run still takes far longer.
 march: logic
-	signoff sim signoff/tupnbl.toml march --corner tt
-	@grep -h -E "^response row|^cal_code|^cal_fail|^cells_ok" build/signoff/tupnbl.sim.march/spec/march/tt_sample_1/run.log
+	sed 's/^minutes = 12$$/minutes = 300/' signoff/tupnbl.toml > build/march.toml
+	signoff sim build/march.toml march --corner tt
+	@grep -h -E "^response row|^cal_code|^cal_fail|^cells_ok" build/signoff/march.sim.march/spec/march/tt_sample_1/run.log
 
 signoff: all
 	signoff run signoff/tupnbl.toml

@@ -3,6 +3,7 @@
 .include spice/replica_column.sp
 .include spice/array.sp
 .include spice/tupnbl_core.sp
+.include benches/cells_ic.inc
 
 Vdd vdd 0 {vdd}
 Vclk clk_src 0 PULSE(0 {vdd} 300n 100p 100p 9.9n 20n)

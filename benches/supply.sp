@@ -3,6 +3,7 @@
 .include spice/replica_column.sp
 .include spice/array.sp
 .include spice/tupnbl_core.sp
+.include benches/cells_ic.inc
 
 Vdd vdd 0 {vdd}
 * SoC side of the pins, kept off the measured supply

@@ -109,15 +109,18 @@ Cases of the second reading
      - Serious
      - After the complement is read back, the SoC-side driver writes the original response to every row
        and reads it back. A cell counts in ``cells_ok`` only if both writes read back.
-     - Row ``write_readback`` (``march.cells_ok``) at every corner.
+     - Row ``write_readback`` (``march.cells_ok``) at every corner. The march does not yet finish within its
+       run-time budget, so the row stands on the pending list.
    * - S3
      - No transistor run clears cells that hold data before the power-up read. After a warm restart a
        node that held 1 decays only to about a threshold, and at -20 C only the CLR access removes the
        rest. A CLR that works on one bit-line only would pass every row.
      - Serious
-     - A run at each corner that loads the complement of the response, repeats clear and ramp, and
-       requires the same response.
-     - Not covered yet; listed as pending.
+     - A run at each corner that starts one column with the header, writes the complement of its
+       response, clears and ramps again, and requires the same response.
+     - Bench ``restart`` and project row ``warm_restart`` (no cell may change, every corner, two
+       seeds). With the clear accesses left out of the restart, the same bench reports all 16 cells
+       changed at ss_cold.
 
 Cases worked that held
 ----------------------

@@ -2,6 +2,7 @@
 
 import os
 import re
+import signal
 import subprocess
 import sys
 from pathlib import Path
@@ -37,8 +38,6 @@ def deck(header, netlist, root, index):
         f".include {header}", f".include {netlist}",
         *(f".include {root}/spice/{block}.sp" for block in ("column", "replica_column", "array")),
         f".temp {temp}", f".param vdd={vdd}",
-        "* The ramp has no access in it and converges with the trapezoidal rule at half Gear's time points.",
-        ".option method=trap reltol=1e-3",
         "Vdd vdd 0 {vdd}",
         "Vclk clk_src 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)", "Rclk clk_src clk 200",
         "* the rest of the core's clock net: 25 input latches, the timing block and about 150 um of wire",
@@ -63,7 +62,7 @@ def deck(header, netlist, root, index):
     for column in range(COLUMNS):
         for row in range(ROWS):
             lines.append(f"save v(xarr.xcol{column}.xc{row}.q) v(xarr.xcol{column}.xc{row}.qb)")
-    lines += [f"tran 1n {settled + 20}n 0 5n",
+    lines += [f"tran 1n {settled + 20}n 0 0.5n",
               f"meas tran rise10_{index} when v(vdda)={0.1 * vdd:.4f} rise=1",
               f"meas tran rise90_{index} when v(vdda)={0.9 * vdd:.4f} rise=1"]
     for column in range(COLUMNS):
@@ -115,6 +114,14 @@ def main():
     header.write_text("".join(line for line in open(os.environ["SIGNOFF_HEADER"])
                               if not line.lower().startswith((".temp", ".param vdd"))))
     runs = []
+
+    # A time-out ends this script; the ngspice processes must end with it.
+    def stop(signum, frame):
+        for _, _, run in runs:
+            run.terminate()
+        sys.exit(1)
+
+    signal.signal(signal.SIGTERM, stop)
     for index, (name, _, _) in enumerate(CONDITIONS):
         (folder / f"puf_{name}.sp").write_text(deck(header, os.environ["SIGNOFF_NETLIST"], root, index))
         log = open(folder / f"puf_{name}.log", "w")
