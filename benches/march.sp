@@ -54,7 +54,8 @@ meas tran t_valid when v(puf_valid)=$&vhalf rise=1
 let t_settled = t_valid - 25n
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    meas tran cell_{$r}_{$c} find v(xcore.xarr.xcol{$c}.xc{$r}.q)-v(xcore.xarr.xcol{$c}.xc{$r}.qb) at=$&t_settled
+    let cell_diff = v(xcore.xarr.xcol{$c}.xc{$r}.q) - v(xcore.xarr.xcol{$c}.xc{$r}.qb)
+    meas tran cell_{$r}_{$c} find cell_diff at=$&t_settled
   end
 end
 

@@ -67,8 +67,8 @@ def deck(header, netlist, root, index):
               f"meas tran rise90_{index} when v(vdda)={0.9 * vdd:.4f} rise=1"]
     for column in range(COLUMNS):
         for row in range(ROWS):
-            lines.append(f"meas tran s{index}_{row}_{column} find "
-                         f"v(xarr.xcol{column}.xc{row}.q)-v(xarr.xcol{column}.xc{row}.qb) at={settled}n")
+            lines += [f"let cell_diff = v(xarr.xcol{column}.xc{row}.q) - v(xarr.xcol{column}.xc{row}.qb)",
+                      f"meas tran s{index}_{row}_{column} find cell_diff at={settled}n"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
