@@ -77,10 +77,12 @@ set num_threads=1
 save v(xcore.wl14) v(xcore.wl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 tran 0.5n 385n
 
-* every bit must reach row 15's value (5555) from row 14's (AAAA)
+* every bit must reach row 15's value (5555) from row 14's (AAAA); a bit that never does counts as the
+* whole 10 ns high phase, which is what a wrong read costs the SoC
 meas tran t_wl when v(xcore.wl15)=$&vhalf rise=1 td=355n
 let worst = 0
 foreach i 0 2 4 6 8 10 12 14
+  let tq_$i = t_wl + 10e-9
   meas tran tq_$i when v(q$i)=$&vhalf rise=1 td=355n
   let delay = tq_$i - t_wl
   if delay > worst
@@ -88,6 +90,7 @@ foreach i 0 2 4 6 8 10 12 14
   end
 end
 foreach i 1 3 5 7 9 11 13 15
+  let tq_$i = t_wl + 10e-9
   meas tran tq_$i when v(q$i)=$&vhalf fall=1 td=355n
   let delay = tq_$i - t_wl
   if delay > worst
