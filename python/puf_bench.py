@@ -115,7 +115,7 @@ def main():
                               if not line.lower().startswith((".temp", ".param vdd"))))
     runs = []
 
-    # A time-out ends this script; the ngspice processes must end with it.
+    # the ngspice processes stop with this script
     def stop(signum, frame):
         for _, _, run in runs:
             run.terminate()
