@@ -1,4 +1,4 @@
-* tupnbl core: latches, timing, decoder, array and header
+* tupnbl core: clock gate, latches, timing, decoder, array and header
 .subckt tupnbl_core VDD VSS CLK A0 A1 A2 A3 RD WR CLR RWR RDATA CODE0 CODE1 CODE2 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RQ RAMP_EN HDR_N VCLAMP
 
 * input pins, about 25 um of wire from the macro edge to each latch or gate
@@ -34,38 +34,43 @@ Cw_ramp_en RAMP_EN VSS 5f
 Cw_hdr_n HDR_N VSS 5f
 Cw_vclamp VCLAMP VSS 5f
 
-* input latches, closed from CLK rise
-XLA0 A0 AL0 CLK VDD VSS input_latch
-XLA1 A1 AL1 CLK VDD VSS input_latch
-XLA2 A2 AL2 CLK VDD VSS input_latch
-XLA3 A3 AL3 CLK VDD VSS input_latch
-XLD0 DIN0 DL0 CLK VDD VSS input_latch
-XLD1 DIN1 DL1 CLK VDD VSS input_latch
-XLD2 DIN2 DL2 CLK VDD VSS input_latch
-XLD3 DIN3 DL3 CLK VDD VSS input_latch
-XLD4 DIN4 DL4 CLK VDD VSS input_latch
-XLD5 DIN5 DL5 CLK VDD VSS input_latch
-XLD6 DIN6 DL6 CLK VDD VSS input_latch
-XLD7 DIN7 DL7 CLK VDD VSS input_latch
-XLD8 DIN8 DL8 CLK VDD VSS input_latch
-XLD9 DIN9 DL9 CLK VDD VSS input_latch
-XLD10 DIN10 DL10 CLK VDD VSS input_latch
-XLD11 DIN11 DL11 CLK VDD VSS input_latch
-XLD12 DIN12 DL12 CLK VDD VSS input_latch
-XLD13 DIN13 DL13 CLK VDD VSS input_latch
-XLD14 DIN14 DL14 CLK VDD VSS input_latch
-XLD15 DIN15 DL15 CLK VDD VSS input_latch
-XLRD RD RD_L CLK VDD VSS input_latch
-XLWR WR WR_L CLK VDD VSS input_latch
-XLCLR CLR CLR_L CLK VDD VSS input_latch
-XLRWR RWR RWR_L CLK VDD VSS input_latch
-XLRDATA RDATA RDATA_L CLK VDD VSS input_latch
+* core clock, only in cycles with a command
+XCG CLK RD WR CLR RWR CLKC VDD VSS clock_gate
+* CLK pin, about 20 um of wire to the clock gate and the header's feeder
+Cw_clk CLK VSS 4f
 
-XTIM CLK RD_L WR_L RWR_L CLR_L PCH_N WLEN SAE WE RWE BST NCLAMP VDD VSS timing
-XDEC AL0 AL1 AL2 AL3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
+* input latches, closed from CLKC rise
+XLA0 A0 AL0 CLKC VDD VSS input_latch
+XLA1 A1 AL1 CLKC VDD VSS input_latch
+XLA2 A2 AL2 CLKC VDD VSS input_latch
+XLA3 A3 AL3 CLKC VDD VSS input_latch
+XLD0 DIN0 DL0 CLKC VDD VSS input_latch
+XLD1 DIN1 DL1 CLKC VDD VSS input_latch
+XLD2 DIN2 DL2 CLKC VDD VSS input_latch
+XLD3 DIN3 DL3 CLKC VDD VSS input_latch
+XLD4 DIN4 DL4 CLKC VDD VSS input_latch
+XLD5 DIN5 DL5 CLKC VDD VSS input_latch
+XLD6 DIN6 DL6 CLKC VDD VSS input_latch
+XLD7 DIN7 DL7 CLKC VDD VSS input_latch
+XLD8 DIN8 DL8 CLKC VDD VSS input_latch
+XLD9 DIN9 DL9 CLKC VDD VSS input_latch
+XLD10 DIN10 DL10 CLKC VDD VSS input_latch
+XLD11 DIN11 DL11 CLKC VDD VSS input_latch
+XLD12 DIN12 DL12 CLKC VDD VSS input_latch
+XLD13 DIN13 DL13 CLKC VDD VSS input_latch
+XLD14 DIN14 DL14 CLKC VDD VSS input_latch
+XLD15 DIN15 DL15 CLKC VDD VSS input_latch
+XLRD RD RD_L CLKC VDD VSS input_latch
+XLWR WR WR_L CLKC VDD VSS input_latch
+XLCLR CLR CLR_L CLKC VDD VSS input_latch
+XLRWR RWR RWR_L CLKC VDD VSS input_latch
+XLRDATA RDATA RDATA_L CLKC VDD VSS input_latch
 
-* clock spine past 25 latches and the timing block, about 150 um
-Cw_clk CLK VSS 30f
+XTIM CLKC RD_L WR_L RWR_L CLR_L PCH_N WLEN SAE WE RWE BST NCLAMP VDD VSS timing
+XDEC AL0 AL1 AL2 AL3 CLR_L WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
+
+* core clock spine past 25 latches and the timing block, about 150 um
+Cw_clkc CLKC VSS 30f
 
 * control lines run across 17 columns, about 45 um of Metal1 each
 Cw_pch PCH_N VSS 9f
