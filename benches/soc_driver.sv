@@ -62,7 +62,7 @@ module soc_driver (
     // end before the earliest READY.
     always @(negedge CLK) begin
         if (!ready_seen) begin
-            if (RST_N && ((cycle >= 4 && cycle < 40) || (cycle >= 150 && cycle < 166))) begin
+            if (RST_N && ((cycle >= 4 && cycle < 40) || (cycle >= 140 && cycle < 154))) begin
                 CEN <= 1'b0;
                 WEN <= (cycle % 3 != 0);
                 A <= cycle[3:0];
@@ -71,7 +71,7 @@ module soc_driver (
                 CEN <= 1'b1;
                 WEN <= 1'b1;
             end
-            PUF_REQ <= RST_N && (cycle == 12 || cycle == 90 || cycle == 152 || cycle == 160);
+            PUF_REQ <= RST_N && (cycle == 12 || cycle == 90 || cycle == 142 || cycle == 150);
         end
     end
 

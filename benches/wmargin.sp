@@ -29,7 +29,7 @@ Rcode0 code0_src code0 300
 Rcode1 code1_src code1 300
 Rcode2 code2_src code2 300
 
-XREP 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 rwe rdata bst nclamp code0 code1 code2 pch_n wlen rq vdd vdda 0 replica_column
+XREP 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 rwe 0 rdata bst nclamp code0 code1 code2 pch_n wlen rq vdd vdda 0 replica_column
 
 * wordline, 16 array cells (two 0.20 um access gates each) and 55 um of Metal1
 Cw_wl wl15 0 20f

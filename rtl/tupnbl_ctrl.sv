@@ -1,8 +1,8 @@
 // Start-up sequencer and memory-mode mux for tupnbl. After reset, or a PUF_REQ
-// once READY is high, it clamps and clears the array, ramps the array supply,
-// turns on the main header, reads the 16 power-up words and runs the boost
-// calibrator, driving the core itself and launching on CLK fall. Once READY is
-// high the SoC's CEN, WEN, A and D pass straight through to the core.
+// once READY is high, it clears every row at once with the array supply cut,
+// ramps the array supply, turns on the main header, reads the 16 power-up words
+// and runs the boost calibrator, driving the core itself and launching on CLK
+// fall. Once READY is high the SoC's CEN, WEN, A and D pass straight through.
 
 module tupnbl_ctrl (
     input  logic        CLK,
@@ -31,7 +31,6 @@ module tupnbl_ctrl (
     input  logic        RQ
 );
 
-    localparam logic [2:0] DRAIN  = 3'd0;
     localparam logic [2:0] CLEAR  = 3'd1;
     localparam logic [2:0] RAMP   = 3'd2;
     localparam logic [2:0] MAIN   = 3'd3;
@@ -66,8 +65,7 @@ module tupnbl_ctrl (
     // phase lengths
     always_comb begin
         case (phase)
-            DRAIN:   last = (count == 7'd3);
-            CLEAR:   last = (count == 7'd15);
+            CLEAR:   last = (count == 7'd5);
             RAMP:    last = (count == 7'd127);
             MAIN:    last = (count == 7'd3);
             READ:    last = (count == 7'd15);
@@ -77,34 +75,35 @@ module tupnbl_ctrl (
 
     always_comb begin
         case (phase)
-            DRAIN:   phase_next = last ? CLEAR : DRAIN;
             CLEAR:   phase_next = last ? RAMP : CLEAR;
             RAMP:    phase_next = last ? MAIN : RAMP;
             MAIN:    phase_next = last ? READ : MAIN;
             READ:    phase_next = last ? CAL : READ;
             CAL:     phase_next = cal_finish ? MEMORY : CAL;
-            MEMORY:  phase_next = PUF_REQ ? DRAIN : MEMORY;
-            default: phase_next = DRAIN;
+            MEMORY:  phase_next = PUF_REQ ? CLEAR : MEMORY;
+            default: phase_next = CLEAR;
         endcase
     end
 
-    // sequencer
+    // Sequencer. The first clear access runs with the clamp still off, so the
+    // cells drain VDDA into the grounded bit-lines before the clamp takes the
+    // rest; reset and a PUF_REQ both enter that state.
     always_ff @(negedge CLK or negedge rst_n) begin
         if (!rst_n) begin
-            phase     <= DRAIN;
+            phase     <= CLEAR;
             count     <= 7'd0;
             READY     <= 1'b0;
             PUF_VALID <= 1'b0;
             HDR_N     <= 1'b1;
-            VCLAMP    <= 1'b1;
+            VCLAMP    <= 1'b0;
             RAMP_EN   <= 1'b0;
         end else if (active) begin
             phase     <= phase_next;
             count     <= (phase_next != phase || phase >= CAL) ? 7'd0 : count + 7'd1;
             READY     <= (phase_next == MEMORY);
             PUF_VALID <= (phase == READ);
-            HDR_N     <= (phase_next == DRAIN || phase_next == CLEAR || phase_next == RAMP);
-            VCLAMP    <= (phase_next == DRAIN || phase_next == CLEAR);
+            HDR_N     <= (phase_next == CLEAR || phase_next == RAMP);
+            VCLAMP    <= (phase_next == CLEAR && phase == CLEAR);
             RAMP_EN   <= (phase_next == RAMP);
         end
     end
@@ -136,7 +135,7 @@ module tupnbl_ctrl (
             RDATA  = 1'b0;
             DIN    = D;
         end else begin
-            CORE_A = (phase == CLEAR || phase == READ) ? row :
+            CORE_A = (phase == READ) ? row :
                      (phase == CAL) ? 4'd15 : 4'd0;
             RD     = (phase == READ);
             WR     = 1'b0;

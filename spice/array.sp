@@ -18,5 +18,5 @@ XCOL13 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH
 XCOL14 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SAE WE CLR BST NCLAMP CODE0 CODE1 CODE2 DIN14 Q14 VDD VDDA VSS column
 XCOL15 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SAE WE CLR BST NCLAMP CODE0 CODE1 CODE2 DIN15 Q15 VDD VDDA VSS column
 
-XREP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWE RDATA BST NCLAMP CODE0 CODE1 CODE2 PCH_N WLEN RQ VDD VDDA VSS replica_column
+XREP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWE CLR RDATA BST NCLAMP CODE0 CODE1 CODE2 PCH_N WLEN RQ VDD VDDA VSS replica_column
 .ends array

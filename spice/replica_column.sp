@@ -1,5 +1,5 @@
 * replica column with write-completion detector
-.subckt replica_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWE RDATA BST NCLAMP CODE0 CODE1 CODE2 PCH_N WLEN RQ VDD VDDA VSS
+.subckt replica_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWE CLR RDATA BST NCLAMP CODE0 CODE1 CODE2 PCH_N WLEN RQ VDD VDDA VSS
 
 * replica cells, row 15 at the far end is the detector
 XR0 BL BLB WL0 VDDA VSS Q0 QB0 bitcell_replica
@@ -24,7 +24,7 @@ Cw_bl BL VSS 12f
 Cw_blb BLB VSS 12f
 
 XPRE BL BLB PCH_N VDD precharge
-XWD BL BLB RDATA RWE VSS BST NCLAMP CODE0 CODE1 CODE2 VDD VSS write_driver
+XWD BL BLB RDATA RWE CLR BST NCLAMP CODE0 CODE1 CODE2 VDD VSS write_driver
 
 * sense amplifier held off, it only matches the bit-line load
 XSA BL BLB VSS SENSE_Q VDD VSS sense_amp

@@ -1,5 +1,5 @@
 * row decoder with wordline drivers
-.subckt row_decoder A0 A1 A2 A3 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
+.subckt row_decoder A0 A1 A2 A3 CLR WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS
 
 * address complements
 XMPA0 A0_N A0 VDD VDD sg13_lv_pmos w=0.40u l=0.16u as=0.136p ad=0.136p ps=1.48u pd=1.48u
@@ -11,39 +11,59 @@ XMNA2 A2_N A2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 XMPA3 A3_N A3 VDD VDD sg13_lv_pmos w=0.40u l=0.16u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMNA3 A3_N A3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* 2-to-4 predecoders, NOR2 of true or complement lines
+* clear selects every row
+XMPCLR CLR_N CLR VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNCLR CLR_N CLR VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* 2-to-4 predecoders, NOR2 of true or complement lines, forced high by CLR
 XMPLOW0A LOW0_M A1 VDD VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPLOW0B LOW0 A0 LOW0_M VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNLOW0A LOW0 A0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNLOW0B LOW0 A1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNLOW0A LOW0 A0 LOW0_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNLOW0B LOW0 A1 LOW0_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNLOW0C LOW0_S CLR_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPLOW0C LOW0 CLR_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPLOW1A LOW1_M A1 VDD VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPLOW1B LOW1 A0_N LOW1_M VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNLOW1A LOW1 A0_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNLOW1B LOW1 A1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNLOW1A LOW1 A0_N LOW1_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNLOW1B LOW1 A1 LOW1_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNLOW1C LOW1_S CLR_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPLOW1C LOW1 CLR_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPLOW2A LOW2_M A1_N VDD VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPLOW2B LOW2 A0 LOW2_M VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNLOW2A LOW2 A0 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNLOW2B LOW2 A1_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNLOW2A LOW2 A0 LOW2_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNLOW2B LOW2 A1_N LOW2_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNLOW2C LOW2_S CLR_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPLOW2C LOW2 CLR_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPLOW3A LOW3_M A1_N VDD VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPLOW3B LOW3 A0_N LOW3_M VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNLOW3A LOW3 A0_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNLOW3B LOW3 A1_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNLOW3A LOW3 A0_N LOW3_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNLOW3B LOW3 A1_N LOW3_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNLOW3C LOW3_S CLR_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPLOW3C LOW3 CLR_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPHIGH0A HIGH0_M A3 VDD VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPHIGH0B HIGH0 A2 HIGH0_M VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNHIGH0A HIGH0 A2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNHIGH0B HIGH0 A3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNHIGH0A HIGH0 A2 HIGH0_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNHIGH0B HIGH0 A3 HIGH0_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNHIGH0C HIGH0_S CLR_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPHIGH0C HIGH0 CLR_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPHIGH1A HIGH1_M A3 VDD VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPHIGH1B HIGH1 A2_N HIGH1_M VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNHIGH1A HIGH1 A2_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNHIGH1B HIGH1 A3 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNHIGH1A HIGH1 A2_N HIGH1_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNHIGH1B HIGH1 A3 HIGH1_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNHIGH1C HIGH1_S CLR_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPHIGH1C HIGH1 CLR_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPHIGH2A HIGH2_M A3_N VDD VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPHIGH2B HIGH2 A2 HIGH2_M VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNHIGH2A HIGH2 A2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNHIGH2B HIGH2 A3_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNHIGH2A HIGH2 A2 HIGH2_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNHIGH2B HIGH2 A3_N HIGH2_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNHIGH2C HIGH2_S CLR_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPHIGH2C HIGH2 CLR_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPHIGH3A HIGH3_M A3_N VDD VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPHIGH3B HIGH3 A2_N HIGH3_M VDD sg13_lv_pmos w=0.60u l=0.16u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMNHIGH3A HIGH3 A2_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNHIGH3B HIGH3 A3_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNHIGH3A HIGH3 A2_N HIGH3_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNHIGH3B HIGH3 A3_N HIGH3_S VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNHIGH3C HIGH3_S CLR_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPHIGH3C HIGH3 CLR_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * row gates, WLEN at the top of the stack because it arrives last
 XMPR0A WL0_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u

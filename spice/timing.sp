@@ -1,4 +1,4 @@
-* access timing, started on CLK rise
+* access timing, started on the core clock's rise
 .subckt timing CLK RD WR RWR CLR PCH_N WLEN SAE WE RWE BST NCLAMP VDD VSS
 
 * clock buffer
@@ -20,22 +20,51 @@ XMN5 SN WR VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMN6 SN RWR VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN7 SN CLR VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* precharge release, 51 precharge gates and the wire
+* access in progress
+XMPS START START_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNS START START_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* Clear. CLR is a level here. Through the whole clear phase the precharge stays off and both sides
+* of every write driver pull the bit-lines low, and the rows stay open from the first clear access
+* to the end of the phase.
+
+* bit-line hold, CLR with its fall delayed by a few ns
+* The long pull-up charges the gate load slowly, so at the end of the clear the wordlines close
+* well before the drivers let go and the precharge returns.
+XMPD1 SLOW CLR VDD VDD sg13_lv_pmos w=0.15u l=2.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMND1 SLOW CLR VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMCS VSS SLOW VSS VSS sg13_lv_nmos w=1.0u l=1.0u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD2 CLRH SLOW VDD VDD sg13_lv_pmos w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMND2 CLRH SLOW VSS VSS sg13_lv_nmos w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPD3 CLRH_N CLRH VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMND3 CLRH_N CLRH VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* row hold, set by the first clear access and cleared at once when CLR falls
+* The rows wait for that access, so the drivers have the low phase to ground the bit-lines first.
+XMPH1 HOLD_N CLR VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPH2 HOLD_N HOLD VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMNH1 HOLD_N START H1 VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNH3 HOLD_N HOLD H1 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMNH2 H1 CLR VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPH3 HOLD HOLD_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNH4 HOLD HOLD_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* precharge release, 51 precharge gates and the wire, NAND of START_N and CLRH_N
 * Drivers that sit high-side off in standby use 0.16 um PMOS, which leak half as much for the same drive.
 XMP8 PCH_N START_N VDD VDD sg13_lv_pmos w=2.5u l=0.16u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XMN8 PCH_N START_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP8C PCH_N CLRH_N VDD VDD sg13_lv_pmos w=2.5u l=0.16u as=0.85p ad=0.85p ps=5.68u pd=5.68u
+XMN8 PCH_N START_N N8 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMN8C N8 CLRH_N VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* sense delay, rppd into a MIM, reset hard in the low phase
-* An rppd delay moves by about 10% over the corners, a gate chain by two to one.
-* The resistor's own capacitance is a good part of the load, so retune lengths by simulation.
-XMP9 RC1 START_N VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XR1 RC1 T1 VSS rppd w=0.5u l=70u
+* sense delay, a long-channel PMOS charging a MIM, reset hard in the low phase
+* The kit's poly resistors (r3_cmc) stopped the whole-core transient as these nodes ramped, so the
+* delays charge their MIMs through long PMOS instead. They move by about 1.9 to 1 from ss_cold to ff_hot.
+XMP9 T1 START_N VDD VDD sg13_lv_pmos w=0.30u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC1 T1 VSS cap_cmim w=3u l=3u
 XMN9 T1 START_N VSS VSS sg13_lv_nmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* write pulse delay, same construction
-XMP10 RC2 START_N VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XR2 RC2 T2 VSS rppd w=0.5u l=222u
+* write pulse delay, same construction, about 3 ns at tt and 2.4 ns at ff_hot
+XMP10 T2 START_N VDD VDD sg13_lv_pmos w=0.30u l=1.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC2 T2 VSS cap_cmim w=4u l=4u
 XMN10 T2 START_N VSS VSS sg13_lv_nmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
@@ -63,14 +92,21 @@ XMN18 E2 D2_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u 
 XMP19 SAE SAE_N VDD VDD sg13_lv_pmos w=2.5u l=0.16u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN19 SAE SAE_N VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wordline enable, from precharge release until SAE or D2
-* Taking PCH_N from the driven line keeps the wordline off until the precharge has let go.
+* wordline enable, PCH_N and SAE_N and (D2_N and START, or HOLD)
+* In an access it runs from precharge release until SAE or D2. Taking PCH_N from the driven line
+* keeps the wordline off until the precharge has let go. Through the clear every row stays open
+* on the grounded bit-lines, so the clamp takes VDDA down under open wordlines and no cell is
+* left isolated, balanced and still powered when its wordline closes.
 XMP20 WLEN_N PCH_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP21 WLEN_N SAE_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP22 WLEN_N D2_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP22 K1 D2_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP20S K1 START VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP20C WLEN_N HOLD K1 VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN20 WLEN_N PCH_N F1 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN21 F1 SAE_N F2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMN22 F2 D2_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN22 F2 D2_N F3 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN20S F3 START VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN20C F2 HOLD VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * WLEN driver, 16 row gates and the replica latch
 XMP23 WLEN WLEN_N VDD VDD sg13_lv_pmos w=2.5u l=0.16u as=0.85p ad=0.85p ps=5.68u pd=5.68u
@@ -102,25 +138,29 @@ XMN31 B3 B2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd
 XMP32 BST B3 VDD VDD sg13_lv_pmos w=5.0u l=0.16u as=1.70p ad=1.70p ps=10.68u pd=10.68u
 XMN32 BST B3 VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* write enables, up after the precharge lets go and down on CLK fall, before it returns
-XMP33 WE_N CLK VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMP34 WE_N PCH_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP35 H0 WR VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP36 WE_N CLR H0 VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* write enables, on a write up after the precharge lets go and down on CLK fall, before it
+* returns, and held up through the whole clear
+XMP33 WE_N CLK H0 VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMP34 WE_N PCH_N H0 VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP35 WE_N WR H0 VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP36 H0 CLRH VDD VDD sg13_lv_pmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMN33 WE_N CLK H1 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN34 H1 PCH_N H2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN35 H2 WR VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMN36 H2 CLR VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN36 WE_N CLRH VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * WE driver, 16 write drivers
 XMP37 WE WE_N VDD VDD sg13_lv_pmos w=2.5u l=0.16u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN37 WE WE_N VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-XMP38 RWE_N CLK VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP39 RWE_N PCH_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP40 RWE_N RWR VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* replica write enable, as WE for RWR, and held up through the clear like a data column
+XMP38 RWE_N CLK J0 VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP39 RWE_N PCH_N J0 VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP40 RWE_N RWR J0 VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP42 J0 CLRH VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN38 RWE_N CLK J1 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN39 J1 PCH_N J2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN40 J2 RWR VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN42 RWE_N CLRH VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 * RWE driver, one write driver
 XMP41 RWE RWE_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN41 RWE RWE_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

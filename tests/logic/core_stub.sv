@@ -86,10 +86,12 @@ module core_stub (
         if ((VCLAMP === 1'b1 && HDR_N === 1'b0) || (RAMP_EN === 1'b1 && (HDR_N === 1'b0 || VCLAMP === 1'b1)))
             supply_faults++;
 
+        // a clear access opens every row at once
         if (clr === 1'b1) begin
-            cells[row] = 16'h0000;
+            for (int r = 0; r < 16; r++)
+                cells[r] = 16'h0000;
             if (VCLAMP === 1'b1)
-                cleared[row] = 1'b1;
+                cleared = 16'hffff;
         end
         if (wr === 1'b1) begin
             cells[row] = data;

@@ -18,6 +18,7 @@ module tb_ctrl;
     localparam int SUPPLY_RAMP  = 1;
     localparam int SUPPLY_MAIN  = 2;
     localparam int SUPPLY_BAD   = 3;
+    localparam int SUPPLY_OFF   = 4;
 
     logic        CLK = 1'b0;
     logic        RST_N;
@@ -105,6 +106,7 @@ module tb_ctrl;
                 3'b110:  trace_supply[cycles] = SUPPLY_CLAMP;
                 3'b011:  trace_supply[cycles] = SUPPLY_RAMP;
                 3'b000:  trace_supply[cycles] = SUPPLY_MAIN;
+                3'b010:  trace_supply[cycles] = SUPPLY_OFF;
                 default: trace_supply[cycles] = SUPPLY_BAD;
             endcase
             trace_row[cycles]   = CORE_A;
@@ -208,19 +210,17 @@ module tb_ctrl;
 
         at = 0;
         ok = 1;
-        for (int k = 0; k < 4; k++) begin
-            ok &= trace_supply[at] == SUPPLY_CLAMP && trace_op[at] == OP_NONE;
-            at++;
-        end
-        check(ok, {name, ": 4 drain cycles, clamped, no access"});
+        ok = trace_supply[at] == SUPPLY_OFF && trace_op[at] == OP_CLR;
+        at++;
+        check(ok, {name, ": first clear access with the header off and the clamp still off"});
 
         ok = 1;
-        for (int k = 0; k < 16; k++) begin
-            ok &= trace_supply[at] == SUPPLY_CLAMP && trace_op[at] == OP_CLR && trace_row[at] == k;
+        for (int k = 0; k < 5; k++) begin
+            ok &= trace_supply[at] == SUPPLY_CLAMP && trace_op[at] == OP_CLR;
             at++;
         end
-        check(ok, {name, ": 16 clear cycles on rows 0 to 15"});
-        check(trace_supply[at] != SUPPLY_CLAMP, {name, ": clamp released after 20 cycles"});
+        check(ok, {name, ": 5 more clear accesses, clamped"});
+        check(trace_supply[at] != SUPPLY_CLAMP, {name, ": clamp released after 6 cycles"});
 
         ok = 1;
         for (int k = 0; k < 128; k++) begin
@@ -333,8 +333,8 @@ module tb_ctrl;
         #3 RST_N = 1'b0;
         #1 xcheck = 1;
         check(!outputs_unknown(), "reset: outputs known at once");
-        check(VCLAMP === 1'b1 && HDR_N === 1'b1 && RAMP_EN === 1'b0 && READY === 1'b0,
-              "reset: array clamped, header and feeder off, not ready");
+        check(VCLAMP === 1'b0 && HDR_N === 1'b1 && RAMP_EN === 1'b0 && CLR === 1'b1 && READY === 1'b0,
+              "reset: header, clamp and feeder off, clearing, not ready");
         startup(4'd0, 4'd0, 1'b0, 16'h0001, 0);
         check_sequence("plain", 16'h0001, cal_cycles);
         check(CAL_CODE === 3'd1 && CAL_FAIL === 1'b0, "plain: replica writes at code 0, ends at 1");
@@ -409,7 +409,8 @@ module tb_ctrl;
         #1 PUF_REQ = 1'b1;
         @(negedge CLK);
         #1;
-        check(READY === 1'b0 && VCLAMP === 1'b1 && HDR_N === 1'b1, "rerun: PUF_REQ drops READY and clamps");
+        check(READY === 1'b0 && VCLAMP === 1'b0 && HDR_N === 1'b1 && CLR === 1'b1,
+              "rerun: PUF_REQ drops READY and clears with the clamp still off");
         PUF_REQ = 1'b0;
         cycles = 0;
         recording = 1;
@@ -424,8 +425,8 @@ module tb_ctrl;
         @(posedge CLK);
         #3 RST_N = 1'b0;
         #1;
-        check(VCLAMP === 1'b1 && HDR_N === 1'b1 && RAMP_EN === 1'b0 && READY === 1'b0,
-              "reset from memory mode: clamped at once");
+        check(VCLAMP === 1'b0 && HDR_N === 1'b1 && RAMP_EN === 1'b0 && CLR === 1'b1 && READY === 1'b0,
+              "reset from memory mode: header off and clearing at once");
         repeat (3) @(posedge CLK);
         #3 RST_N = 1'b1;
         for (int k = 0; k < 400 && RAMP_EN !== 1'b1; k++)
@@ -433,8 +434,8 @@ module tb_ctrl;
         repeat (50) @(posedge CLK);
         #3 RST_N = 1'b0;
         #1;
-        check(VCLAMP === 1'b1 && HDR_N === 1'b1 && RAMP_EN === 1'b0 && !outputs_unknown(),
-              "mid-ramp reset: clamped at once, outputs known");
+        check(VCLAMP === 1'b0 && HDR_N === 1'b1 && RAMP_EN === 1'b0 && CLR === 1'b1 && !outputs_unknown(),
+              "mid-ramp reset: feeder off and clearing at once, outputs known");
         set_code = 4'd1;
         reset_code = 4'd1;
         seed = 16'h0004;
