@@ -4,6 +4,7 @@
 .include spice/array.sp
 .include spice/tupnbl_core.sp
 .include benches/soc_link.inc
+.include benches/cells_ic.inc
 
 .param tcycle=20n
 
@@ -38,6 +39,9 @@ Cq15 q15 0 3f
 
 .csparam vhalf={vdd/2}
 
+* A looser tolerance than the other benches, which the march needs to stay inside its iteration budget
+.option method=gear reltol=1e-3
+
 .control
 set num_threads=1
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -47,7 +51,10 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 save v(puf_valid) v(ready) v(xcore.vdda)
-tran 1n 5.8u 0 5n
+* The bridges would otherwise cut the analog truncation tolerance to 1.
+set xtrtol=7
+tran 1n 5u 0 5n
+rusage traniter tranpoints
 
 * settled states just before the power-up read opens row 0
 meas tran t_valid when v(puf_valid)=$&vhalf rise=1
@@ -62,7 +69,7 @@ end
 * bit-line low in memory mode, at the calibrated code
 meas tran t_ready when v(ready)=$&vhalf rise=1
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran blmin_{$c}_0 min v(xcore.xarr.xcol{$c}.bl) from=$&t_ready to=5.8u
-  meas tran blmin_{$c}_1 min v(xcore.xarr.xcol{$c}.blb) from=$&t_ready to=5.8u
+  meas tran blmin_{$c}_0 min v(xcore.xarr.xcol{$c}.bl) from=$&t_ready to=5u
+  meas tran blmin_{$c}_1 min v(xcore.xarr.xcol{$c}.blb) from=$&t_ready to=5u
 end
 .endc

@@ -9,6 +9,7 @@ ROWS = COLUMNS = 16
 SETTLED_V = 0.1
 _RESPONSE = re.compile(r"^\s*response row (\d+): ([0-9a-fA-F]{4})\s*$")
 _VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$")
+_ITERATIONS = re.compile(r"^\s*Transient iterations\s*=\s*(\d+)\s*$")
 
 
 class MarchError(ValueError):
@@ -17,8 +18,12 @@ class MarchError(ValueError):
 
 def parse(text):
     """Response words, cell states, bit-line minima and the logic's figures from a march log."""
-    response, values = {}, {}
+    response, values, iterations = {}, {}, []
     for line in text.splitlines():
+        match = _ITERATIONS.match(line)
+        if match:
+            iterations.append(int(match[1]))
+            continue
         match = _RESPONSE.match(line)
         if match:
             row = int(match[1])
@@ -48,6 +53,9 @@ def parse(text):
     for name in ("march_done", "cal_fail", "cal_cycles", "cells_ok"):
         if name not in values:
             raise MarchError(f"the logic printed no {name}")
+    if len(iterations) != 1:
+        raise MarchError(f"expected one transient iteration count, found {len(iterations)}")
+    values["iterations"] = iterations[0]
     return response, cells, minima, values
 
 
@@ -67,7 +75,8 @@ def figures(text):
     function_ok = (not wrong and values["march_done"] == 1 and values["cal_fail"] == 0
                    and values["cal_cycles"] <= 64 and values["cells_ok"] == ROWS * COLUMNS)
     return {"puf_read_ok": int(not wrong), "puf_read_errors": len(wrong),
-            "bl_low_mv": 1000.0 * min(minima), "function_ok": int(function_ok)}
+            "bl_low_mv": 1000.0 * min(minima), "function_ok": int(function_ok),
+            "iterations": values["iterations"]}
 
 
 def main():

@@ -7,7 +7,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 import march_post  # noqa: E402
 
 
-def make_log(words, flip=None, minima=None, cal_fail=0, cells_ok=256, cal_cycles=20, unsettled=None):
+def make_log(words, flip=None, minima=None, cal_fail=0, cells_ok=256, cal_cycles=20, unsettled=None,
+             iterations=("Transient iterations = 61234",)):
     lines = [f"response row {row}: {word:04x}" for row, word in enumerate(words)]
     for row, word in enumerate(words):
         for column in range(16):
@@ -21,7 +22,7 @@ def make_log(words, flip=None, minima=None, cal_fail=0, cells_ok=256, cal_cycles
     for index, value in enumerate(minima):
         lines.append(f"blmin_{index // 2}_{index % 2} = {value:e}")
     lines += [f"cal_cycles = {cal_cycles}", "cal_code = 3", f"cal_fail = {cal_fail}",
-              f"cells_ok = {cells_ok}", "march_done = 1"]
+              f"cells_ok = {cells_ok}", "march_done = 1", *iterations, "Transient timepoints = 15000"]
     return "\n".join(lines)
 
 
@@ -30,7 +31,8 @@ WORDS = [(0x1234 * (row + 1)) & 0xFFFF for row in range(16)]
 
 def test_known_good_run():
     found = march_post.figures(make_log(WORDS))
-    assert found == {"puf_read_ok": 1, "puf_read_errors": 0, "bl_low_mv": pytest.approx(-120.0), "function_ok": 1}
+    assert found == {"puf_read_ok": 1, "puf_read_errors": 0, "bl_low_mv": pytest.approx(-120.0), "function_ok": 1,
+                     "iterations": 61234}
 
 
 def test_one_wrong_bit_is_caught():
@@ -77,3 +79,15 @@ def test_garbled_values_fail():
         march_post.figures(make_log(WORDS).replace("cells_ok = 256", "cells_ok = 2x6"))
     with pytest.raises(march_post.MarchError):
         march_post.figures(make_log(WORDS) + "\nresponse row 3: 0000")
+
+
+def test_iterations_are_the_transient_count():
+    # the time-point count printed beside it must not be taken for the iterations
+    assert march_post.figures(make_log(WORDS))["iterations"] == 61234
+
+
+@pytest.mark.parametrize("iterations", [(), ("Transient iterations = 100", "Transient iterations = 200"),
+                                        ("Transient iterations = many",)])
+def test_missing_repeated_or_garbled_iterations_fail(iterations):
+    with pytest.raises(march_post.MarchError):
+        march_post.figures(make_log(WORDS, iterations=iterations))
