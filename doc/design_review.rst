@@ -122,6 +122,116 @@ Cases of the second reading
        seeds). With the clear accesses left out of the restart, the same bench reports all 16 cells
        changed at ss_cold.
 
+Findings of the review of the first cut
+---------------------------------------
+
+The first cut was reviewed by reading every netlist, rerunning CI on a clean clone and making short
+trial runs of the core. The status column says what has been built so far and whether its test passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R9
+     - The march costs about 57,000 Newton iterations a simulated microsecond, about 90 minutes a run, and
+       every march row stops at its time-out.
+     - Serious
+     - Remove the causes found in R10 and R11, run with KLU and xtrtol 7, cut periphery devices, budget
+       the march in iterations (80,000 at tt).
+     - The march's ``iterations`` figure and the function rows. KLU is in the configuration, the march
+       deck sets xtrtol 7 and prints ``iterations``. Open: the march still needs Gear at 1e-4 and does
+       not finish in its budget (Design failures, whole-core transient at the looser settings).
+   * - R10
+     - CLK drives 25 latches, the timing block and the header, about 70 fF, and the latches and timing
+       toggle in every idle cycle.
+     - Serious
+     - A clock gate, the only core load on the pin besides the feeder, passes CLK to CLKC only in cycles
+       with a command.
+     - Built (the clock_gate block). Open: the read bench at trap and 1e-3, and the idle-current figure
+       of the supply bench.
+   * - R11
+     - The bit-lines return to VDD between CLR accesses with VDDA at 0 V, and the replica column is not
+       cleared.
+     - Serious
+     - Hold every bit-line at 0 V through the whole clear, clear all rows at once, clear the replica.
+     - Built in the timing block, the decoder and the replica column. Open: ``restart.excess_mv``, and the
+       restart bench still drives the column with the earlier row-by-row clear.
+   * - R12
+     - With the 0.15/0.20 um pull-up the replica writes at code 0 at sf_cold on every seed, so the assist
+       never acts.
+     - Serious
+     - Choose the pull-up from the puf and wmargin benches together.
+     - Open.
+   * - R13
+     - One replica cell can calibrate below the array's hardest cell.
+     - Serious
+     - ``wmargin`` prints ``array_code``; several replica cells if it exceeds ``replica_code``.
+     - Open (pending row ``replica_several_cells``).
+   * - R14
+     - SAE fires with the bit-lines about 890 mV apart at tt.
+     - Minor
+     - Time SAE for 150 mV at ss_cold with a 3 sigma weak cell.
+     - Open.
+   * - R15
+     - The first march budget of 50,000 iterations could not hold with both write passes.
+     - Serious
+     - A budget of 80,000 iterations at tt.
+     - The march's ``iterations`` figure. Open with R9.
+   * - R16
+     - A restart clamps VDDA before any wordline opens, so high nodes stop a threshold above VDDA.
+     - Minor
+     - The first clear access runs with the clamp still off, and reset enters the same state.
+     - Built in the controller; the quick tests check the reset, PUF_REQ and mid-ramp entries. Open: the
+       march's PUF_REQ case and ``restart.excess_mv``.
+   * - R17
+     - The core's latches close on CLKC, about 0.3 ns after CLK at ss_cold.
+     - Minor
+     - State the hold against CLK with that delay in it.
+     - Open.
+   * - R18
+     - The feeder ramps VDDA in 1.62 to 1.68 us, not the 2 us of the puf row.
+     - Minor
+     - Size the bucket for 2.0 us at nominal.
+     - Open.
+
+Review of the held clear
+------------------------
+
+Holding every row open through the clear (Design failures, cells left balanced at the end of the
+first clear access) changes the plan, so it was read by one reviewer who had only the specification and
+the plan, working cases by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A reset in ramp cycle 5 at 1.32 V, with VDDA near 0.14 V and the bit-lines precharged. The rows,
+       the drivers and the precharge hold all follow one latched CLR edge, so an overlap of a few tens of
+       ps takes storage nodes to about 0.8 V, 0.65 V above VDDA.
+     - Serious
+     - A row hold set only by the first clear access, so the drivers have the low phase to ground the
+       bit-lines before any row opens.
+     - Built. Open: a reset-in-ramp case with a storage-node excess figure at ss_cold and ff_hot.
+   * - C2
+     - At the end of the clear at ss_cold, the precharge waits only for WLEN (about 0.2 ns) while the
+       wordlines take up to 0.4 ns to fall, so the nodes charge towards 0.35 to 0.6 V with VDDA at 0 V.
+     - Serious
+     - Release the drivers and the precharge hold from a copy of CLR whose fall is delayed by more than
+       1 ns, and let the wordlines follow CLR itself.
+     - Built (a long-channel stage in the timing block), its delay not yet measured. Open: the same
+       excess figure over the end of the clear in the march and puf benches.
+
 Cases worked that held
 ----------------------
 

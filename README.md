@@ -103,7 +103,7 @@ each configuration in `signoff/`.
 
 | phase | cycles | what happens |
 |---|---|---|
-| clear | 4 + 16 | header off and VDDA clamped, then each row in turn opened with CLR, so both bit-lines pull both storage nodes to 0 V |
+| clear | 6 | header off, precharge off and both sides of every write driver pulling the bit-lines to 0 V for the whole phase; every row opens at the first clear access and stays open to the end, so both storage nodes of every cell go to 0 V. The first access runs with the clamp still off, so the cells drain VDDA into the bit-lines, and VCLAMP comes on at the next CLK fall |
 | ramp | 128 | clamp off, the clocked switched-capacitor feeder raises VDDA in about 2 us |
 | main | 4 | main header on |
 | power-up read | 16 | rows 0 to 15 read through the sense amplifiers, each word marked by PUF_VALID |
@@ -111,13 +111,19 @@ each configuration in `signoff/`.
 | memory | | READY high; CEN, WEN, A and D pass to the core |
 
 During start-up the controller drives the core itself and ignores CEN and PUF_REQ, so the SoC waits for
-READY. Once READY is high the controller's flip-flops hold, so it draws only leakage in memory mode.
+READY. Reset and a PUF_REQ from memory mode both enter the first clear cycle. Once READY is high the
+controller's flip-flops hold, so it draws only leakage in memory mode.
+
+The core runs on its own gated clock. The clock gate passes CLK to CLKC only in cycles in which RD, WR,
+CLR or RWR is high at the pins in the low phase, so the ramp and idle memory cycles clock nothing in the
+core, and the CLK pin sees only the gate and the ramp feeder. The core's input latches close on CLKC,
+which lags CLK by the gate and its driver.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a file: bitcell, bitcell_replica, precharge, sense_amp, write_driver, replica_column, row_decoder, array_header, input_latch, timing, and the parents column, array and tupnbl_core |
+| `spice/` | one subcircuit a file: bitcell, bitcell_replica, precharge, sense_amp, write_driver, replica_column, row_decoder, array_header, clock_gate, input_latch, timing, and the parents column, array and tupnbl_core |
 | `rtl/` | tupnbl_ctrl.sv and tupnbl_cal.sv |
 | `benches/` | ngspice decks of the signoff benches, and the SoC-side logic that the march runs in d_cosim |
 | `python/` | hamming.py (fractional Hamming distance, flipped and ones shares), the march figures and the PUF bench |
