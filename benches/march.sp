@@ -53,7 +53,9 @@ end
 save v(puf_valid) v(ready) v(xcore.vdda)
 * The bridges would otherwise cut the analog truncation tolerance to 1.
 set xtrtol=7
-tran 1n 5u 0 5n
+* Steps of 0.3 to 0.5 ns through the first clear access fail Newton, and ngspice does not recover at
+* any shorter step; a 0.2 ns maximum step runs the clear at every corner tried.
+tran 1n 5u 0 0.2n
 rusage traniter tranpoints
 
 * settled states just before the power-up read opens row 0
