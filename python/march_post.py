@@ -8,7 +8,8 @@ from pathlib import Path
 ROWS = COLUMNS = 16
 SETTLED_V = 0.1
 _RESPONSE = re.compile(r"^\s*response row (\d+): ([0-9a-fA-F]{4})\s*$")
-_VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$")
+# a measure line; ngspice adds the time of a min or max after "at="
+_VALUE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)(?:\s+at=\s*\S+)?\s*$")
 _ITERATIONS = re.compile(r"^\s*Transient iterations\s*=\s*(\d+)\s*$")
 
 

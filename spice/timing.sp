@@ -1,5 +1,5 @@
 * access timing, started on the core clock's rise
-.subckt timing CLK RD WR RWR CLR PCH_N WLEN SAE WE RWE BST NCLAMP VDD VSS
+.subckt timing CLK RD WR RWR CLR PCH_N WLEN SAE WE RWE BST NCLAMP BLH VDD VSS
 
 * clock buffer
 XMP1 CLK_N CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -38,6 +38,13 @@ XMPD2 CLRH SLOW VDD VDD sg13_lv_pmos w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28
 XMND2 CLRH SLOW VSS VSS sg13_lv_nmos w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPD3 CLRH_N CLRH VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMND3 CLRH_N CLRH VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+
+* bit-line hold to the 17 write drivers, about 30 fF of gates and wire
+* The drivers hold both bit-lines low until CLRH falls, a few ns after the wordlines close. Released
+* with CLR itself, they wrote DIN = 0 into every cell of the still-open rows at the end of the clear,
+* and every cell then powered up to 0. Off in standby, so the PMOS is 0.16 um long.
+XMPD4 BLH CLRH_N VDD VDD sg13_lv_pmos w=1.0u l=0.16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMND4 BLH CLRH_N VSS VSS sg13_lv_nmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * row hold, set by the first clear access and cleared at once when CLR falls
 * The rows wait for that access, so the drivers have the low phase to ground the bit-lines first.

@@ -66,7 +66,7 @@ XLCLR CLR CLR_L CLKC VDD VSS input_latch
 XLRWR RWR RWR_L CLKC VDD VSS input_latch
 XLRDATA RDATA RDATA_L CLKC VDD VSS input_latch
 
-XTIM CLKC RD_L WR_L RWR_L CLR_L PCH_N WLEN SAE WE RWE BST NCLAMP VDD VSS timing
+XTIM CLKC RD_L WR_L RWR_L CLR_L PCH_N WLEN SAE WE RWE BST NCLAMP BLH VDD VSS timing
 XDEC AL0 AL1 AL2 AL3 CLR_L WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
 
 * core clock spine past 25 latches and the timing block, about 150 um
@@ -78,7 +78,8 @@ Cw_sae SAE VSS 9f
 Cw_we WE VSS 9f
 Cw_bst BST VSS 9f
 Cw_ncl NCLAMP VSS 9f
+Cw_blh BLH VSS 9f
 
-XARR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SAE WE CLR_L RWE RDATA_L BST NCLAMP CODE0 CODE1 CODE2 WLEN DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RQ VDD VDDA VSS array
+XARR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SAE WE BLH RWE RDATA_L BST NCLAMP CODE0 CODE1 CODE2 WLEN DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RQ VDD VDDA VSS array
 XHDR CLK RAMP_EN HDR_N VCLAMP VDDA VDD VSS array_header
 .ends tupnbl_core

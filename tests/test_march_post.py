@@ -20,7 +20,8 @@ def make_log(words, flip=None, minima=None, cal_fail=0, cells_ok=256, cal_cycles
             lines.append(f"cell_{row}_{column}          =  {state:e}")
     minima = minima or [-0.12] * 32
     for index, value in enumerate(minima):
-        lines.append(f"blmin_{index // 2}_{index % 2} = {value:e}")
+        # as ngspice prints a min measure, with its time
+        lines.append(f"blmin_{index // 2}_{index % 2}           =  {value:e} at=  {3.2e-6 + index * 1e-8:e}")
     lines += [f"cal_cycles = {cal_cycles}", "cal_code = 3", f"cal_fail = {cal_fail}",
               f"cells_ok = {cells_ok}", "march_done = 1", *iterations, "Transient timepoints = 15000"]
     return "\n".join(lines)
