@@ -232,6 +232,51 @@ the plan, working cases by hand.
      - Built (a long-channel stage in the timing block), its delay not yet measured. Open: the same
        excess figure over the end of the clear in the march and puf benches.
 
+Review of the bit-line hold
+---------------------------
+
+Giving the write drivers a bit-line hold of their own (Design failures, every cell powered up to 0) adds
+an output to the timing block, so it was read by one reviewer who had only the specification and the
+plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - Through the 2 us ramp the bit-lines sit precharged at VDD while VDDA starts from 0 V. At ff_hot an
+       off access device leaks a few nA into a 1.5 fF storage node, faster than VDDA rises in its first
+       cycles, so the nodes could settle more than 0.3 V above VDDA.
+     - Major
+     - Keep the precharge off and the drivers on through the ramp, and release the bit-line hold when
+       the main header turns on.
+     - Open. At tt no storage node rose more than 1 mV above VDDA through the first 600 ns of the ramp
+       (800 ns march run, schematic). The excess figure at ff_hot stands in the pending list with the other clear excess cases.
+   * - H2
+     - WE and the bit-line hold fall through paths of equal depth from the delayed CLR. If the hold falls
+       first, the drivers write DIN = 0 onto the bit-lines of closed rows for that gap.
+     - Minor
+     - End the WE hold and the bit-line hold on one edge, WE first.
+     - Open. At tt WE fell 0.3 ns before the hold, and the two bit-lines of every column stayed within
+       70 mV of each other as they rose. The response's share of ones in the march at every corner
+       shows a bias if one appears.
+   * - H3
+     - At fs_hot and 1.08 V the far end of a wordline falls slowest while the long-channel delay runs
+       fast, so the hold's margin over the wordline fall is smallest there.
+     - Minor
+     - Keep at least 1 ns from the far wordline end at 0.1 V to the hold at half supply.
+     - The march at every corner. At tt the wordlines were below 0.1 V 2.6 ns before the hold fell.
+
+Three more cases held as built. The precharge is turned off by the same delayed CLR that raises the hold,
+so it never fights the drivers. The wordlines fall with the latched CLR, because the row hold clears at
+once. Clear accesses are neither writes nor replica writes, so the boost never fires in the clear. The
+column and the replica column keep the pin name CLR, and the net that drives it in the core is BLH.
+
 Cases worked that held
 ----------------------
 
