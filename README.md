@@ -37,15 +37,18 @@ through d_cosim. Nothing is drawn yet, so every figure below comes from the sche
 
 Every figure comes from the schematic (hand-written SPICE with junction areas and estimated wire loads) and
 from `signoff sim` runs of each bench on 2026-12-22 (the project's configuration, or a working copy with the same cells and decks) at the corner named, with the number of
-fixed-seed mismatch samples named. CI repeats every run at every corner of the limits; its report is the
+fixed-seed mismatch samples named. The march figures come from `signoff sim` runs of the march on 2026-12-23
+at every corner, in a working copy of the configuration whose only change is a 120-minute time-out. In
+those runs the 256-bit power-up response held 115 to 131 ones, and it matched the cells' settled states
+in every run that reached the power-up read. CI repeats every run at every corner of the limits; its report is the
 record, and `signoff/pending` lists every row that is not met yet.
 
 | row | limit | figure | corner, samples | status |
 |---|---|---|---|---|
-| function_typical, function | power-up read, calibration, complement and original written and read back, 1 = pass | no figure: the march does not finish in its 12-minute budget | tt | pending |
-| calibration | 64 cycles or fewer | no figure (march) | every corner | pending |
-| write_readback | 256 cells | no figure (march) | every corner | pending |
-| bitline_low | -250 mV or higher | no figure (march); the wmargin bench reads -231 mV at code 7 at ff_hot | every corner | pending |
+| function_typical, function | power-up read, calibration, complement and original written and read back, 1 = pass | met at ss_cold (seed 1), sf_cold (seed 2) and fs_hot (both); at tt seed 1 wrote back 243 of 256 cells and seed 2 stopped at 4.09 us; the other three runs stopped between 2.93 and 4.47 us. In CI the 12-minute time-out stops every run | every corner, 2 | pending |
+| calibration | 64 cycles or fewer | 2 cycles, code 1, in every run that reached it (9 of 10) | every corner, 2 | pending |
+| write_readback | 256 cells | 256 in the four runs that finished, 243 at tt seed 1 | every corner, 2 | pending |
+| bitline_low | -250 mV or higher | -24.7 to -28.8 mV at code 1 in the runs that finished; the wmargin bench reads -231 mV at code 7 at ff_hot | every corner, 2 | pending |
 | read_access | 4.0 ns or less | 1.28 ns (ss_cold), 1.04 ns (sf_cold), 0.95 ns (fs_hot), 0.88 ns (tt), 0.66 ns (ff_hot); with the planted fault (sense amplifier on swapped bit-lines) 10 ns, the capped value of a wrong read | every corner | met |
 | read_snm | 80 mV or more, worst of 64 | 121 mV (fs_hot), 122 mV (ff_hot), 176 mV (tt), 199 mV (ss_cold), 200 mV (sf_cold) | every corner, 64 | met |
 | puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | no figure: the ramp transient stops before the end of the ramp | tt, 2 | pending |
@@ -56,8 +59,10 @@ record, and `signoff/pending` lists every row that is not met yet.
 | model_access, logic_bench, logic_reset, flow_* | | not built yet | | pending |
 
 Bench run times, from the same runs on a busy 8-core machine: read 3.6 min at tt, standby 1.7 min, supply 19
-min, restart about 2.3 min, snm 1.5 s a sample, wmargin about 25 s a run. A march run at tt had not
-reached the power-up read after 50 minutes, against the architecture's budget of 8 minutes (12 at most).
+min, restart about 2.3 min, snm 1.5 s a sample, wmargin about 25 s a run. A march run that finishes takes
+about 117,000 to 122,000 Newton iterations and 46 to 48 minutes with ten runs sharing the 8 cores (the
+march runs of 2026-12-23), against the architecture's budget of 80,000 iterations and 8 minutes at tt
+(12 at most).
 A whole `.ci/run` on a clean clone took 65 minutes on 8 cores (a check run on 2026-12-23): 60 minutes in
 the spec check, most of it ten march runs stopped at their 12-minute budget and the PUF bench stopped at
 30 minutes, and 5 minutes for the planted fault.
@@ -103,7 +108,7 @@ each configuration in `signoff/`.
 
 | phase | cycles | what happens |
 |---|---|---|
-| clear | 6 | header off, precharge off and both sides of every write driver pulling the bit-lines to 0 V for the whole phase; every row opens at the first clear access and stays open to the end, so both storage nodes of every cell go to 0 V. The first access runs with the clamp still off, so the cells drain VDDA into the bit-lines, and VCLAMP comes on at the next CLK fall |
+| clear | 6 | header off, precharge off and both sides of every write driver pulling the bit-lines to 0 V for the whole phase; every row opens at the first clear access and stays open to the end, so both storage nodes of every cell go to 0 V. The first access runs with the clamp still off, so the cells drain VDDA into the bit-lines, and VCLAMP comes on at the next CLK fall. At the end the rows close first, and the drivers (held by BLH, a delayed copy of CLR) let go a few ns later |
 | ramp | 128 | clamp off, the clocked switched-capacitor feeder raises VDDA in about 2 us |
 | main | 4 | main header on |
 | power-up read | 16 | rows 0 to 15 read through the sense amplifiers, each word marked by PUF_VALID |
