@@ -49,13 +49,13 @@ record, and `signoff/pending` lists every row that is not met yet.
 | calibration | 64 cycles or fewer | 2 cycles, code 1, in every run that reached it (9 of 10) | every corner, 2 | pending |
 | write_readback | 256 cells | 256 in the four runs that finished, 243 at tt seed 1 | every corner, 2 | pending |
 | bitline_low | -250 mV or higher | -24.7 to -28.8 mV at code 1 in the runs that finished; the wmargin bench reads -231 mV at code 7 at ff_hot | every corner, 2 | pending |
-| read_access | 4.0 ns or less | 1.28 ns (ss_cold), 1.04 ns (sf_cold), 0.95 ns (fs_hot), 0.88 ns (tt), 0.66 ns (ff_hot); with the planted fault (sense amplifier on swapped bit-lines) 10 ns, the capped value of a wrong read | every corner | met |
-| read_snm | 80 mV or more, worst of 64 | 121 mV (fs_hot), 122 mV (ff_hot), 176 mV (tt), 199 mV (ss_cold), 200 mV (sf_cold) | every corner, 64 | met |
-| puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | no figure: the ramp transient stops before the end of the ramp | tt, 2 | pending |
-| standby | 2 uA or less | 0.85 uA; one cell leaks 1.45 nA | ff_hot | met |
-| supply | 90 uA or less | 78.7 uA at code 3 | tt | met |
-| replica_write_need (project) | code 5 or less | 0 on all 16 seeds | sf_cold, 16 | met |
-| warm_restart (project) | no cell changes | 0 cells | every corner, 2 | met |
+| read_access | 4.0 ns or less | 0.60 to 1.24 ns over the five corners, worst at ss_cold (CI, 2026-12-23); with the planted fault (sense amplifier on swapped bit-lines) 10 ns, the capped value of a wrong read | every corner | met |
+| read_snm | 80 mV or more, worst of 64 | 121 mV (fs_hot) worst of 320 runs (CI, 2026-12-23) | every corner, 64 | met |
+| puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 10.9% flipped at worst (stretch missed), 49.2% ones (CI, 2026-12-23; the puf bench drives the array and header alone) | tt, 2 | met, stretch missed |
+| standby | 2 uA or less | 0.88 uA (CI, 2026-12-23) | ff_hot | met |
+| supply | 90 uA or less | 100.4 uA at code 3 (CI, 2026-12-23); 78.7 uA before the clock gate, the held clear and the new delay stages | tt | pending |
+| replica_write_need (project) | code 5 or less | 0 on all 16 seeds (CI, 2026-12-23) | sf_cold, 16 | met |
+| warm_restart (project) | no cell changes | 1 cell at ss_cold seed 2, none in the other nine runs (CI, 2026-12-23) | every corner, 2 | pending |
 | model_access, logic_bench, logic_reset, flow_* | | not built yet | | pending |
 
 Bench run times, from the same runs on a busy 8-core machine: read 3.6 min at tt, standby 1.7 min, supply 19
@@ -63,9 +63,9 @@ min, restart about 2.3 min, snm 1.5 s a sample, wmargin about 25 s a run. A marc
 about 117,000 to 122,000 Newton iterations and 46 to 48 minutes with ten runs sharing the 8 cores (the
 march runs of 2026-12-23), against the architecture's budget of 80,000 iterations and 8 minutes at tt
 (12 at most).
-A whole `.ci/run` on a clean clone took 65 minutes on 8 cores (a check run on 2026-12-23): 60 minutes in
-the spec check, most of it ten march runs stopped at their 12-minute budget and the PUF bench stopped at
-30 minutes, and 5 minutes for the planted fault.
+A whole `.ci/run` on a clean clone took about 47 minutes on 8 cores (a check run on 2026-12-23): 43
+minutes in the spec check, in which every march run stops at its 12-minute time-out and the puf bench
+finishes its five conditions, and 3 minutes for the planted fault.
 
 ## Running it
 
