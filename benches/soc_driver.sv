@@ -138,6 +138,9 @@ module soc_driver (
             read_rows(0);
             for (int row = 0; row < 16; row++)
                 cells_ok += count_ones(~(flipped[row] ^ ~response[row]) & ~(restored[row] ^ response[row]));
+            // each row as read back, complement then original, so that a miss can be placed
+            for (int row = 0; row < 16; row++)
+                $display("read back row %0d: %h %h", row, flipped[row], restored[row]);
         end
         $display("cells_ok = %0d", cells_ok);
         $display("march_done = %0d", ready_seen && words == 16);

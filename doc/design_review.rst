@@ -143,9 +143,10 @@ trial runs of the core. The status column says what has been built so far and wh
      - Serious
      - Remove the causes found in R10 and R11, run with KLU and xtrtol 7, cut periphery devices, budget
        the march in iterations (80,000 at tt).
-     - The march's ``iterations`` figure and the function rows. KLU is in the configuration, the march
-       deck sets xtrtol 7 and prints ``iterations``. Open: the march still needs Gear at 1e-4 and does
-       not finish in its budget (Design failures, whole-core transient at the looser settings).
+     - The project row ``march_iterations`` (80,000 at tt) and the function rows. KLU is in the
+       configuration, the march deck sets xtrtol 7 and prints ``iterations``. Open: a run takes about
+       120,000 iterations at a 0.2 ns maximum step, and longer steps, shunts and breakpoints cost more
+       (Design failures, longer steps, shunts and tolerances tried against the march cost).
    * - R10
      - CLK drives 25 latches, the timing block and the header, about 70 fF, and the latches and timing
        toggle in every idle cycle.

@@ -45,7 +45,7 @@ record, and `signoff/pending` lists every row that is not met yet.
 
 | row | limit | figure | corner, samples | status |
 |---|---|---|---|---|
-| function_typical, function | power-up read, calibration, complement and original written and read back, 1 = pass | met at ss_cold (seed 1), sf_cold (seed 2) and fs_hot (both); at tt seed 1 wrote back 243 of 256 cells and seed 2 stopped at 4.09 us; the other three runs stopped between 2.93 and 4.47 us. In CI the 12-minute time-out stops every run | every corner, 2 | pending |
+| function_typical, function | power-up read, calibration, complement and original written and read back, 1 = pass | met at ss_cold (seed 1), sf_cold (seed 2) and fs_hot (both); at tt seed 1 wrote back 243 of 256 cells, whose 13 misses the solver made in one step at the end of a write pulse (Design failures), and seed 2 stopped at 4.09 us; the other three runs stopped between 2.93 and 4.47 us. In CI the 12-minute time-out stops every run | every corner, 2 | pending |
 | calibration | 64 cycles or fewer | 2 cycles, code 1, in every run that reached it (9 of 10) | every corner, 2 | pending |
 | write_readback | 256 cells | 256 in the four runs that finished, 243 at tt seed 1 | every corner, 2 | pending |
 | bitline_low | -250 mV or higher | -24.7 to -28.8 mV at code 1 in the runs that finished; the wmargin bench reads -231 mV at code 7 at ff_hot | every corner, 2 | pending |
@@ -54,6 +54,7 @@ record, and `signoff/pending` lists every row that is not met yet.
 | puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 10.9% flipped at worst (stretch missed), 49.2% ones (CI, 2026-12-23; the puf bench drives the array and header alone) | tt, 2 | met, stretch missed |
 | standby | 2 uA or less | 0.88 uA (CI, 2026-12-23) | ff_hot | met |
 | supply | 90 uA or less | 100.4 uA at code 3 (CI, 2026-12-23); 78.7 uA before the clock gate, the held clear and the new delay stages | tt | pending |
+| march_iterations (project) | 80,000 or fewer | 120,540 at tt seed 1; seed 2 stopped at 4.09 us after 206,272 (march runs of 2026-12-23) | tt, 2 | pending |
 | replica_write_need (project) | code 5 or less | 0 on all 16 seeds (CI, 2026-12-23) | sf_cold, 16 | met |
 | warm_restart (project) | no cell changes | 1 cell at ss_cold seed 2, none in the other nine runs (CI, 2026-12-23) | every corner, 2 | pending |
 | model_access, logic_bench, logic_reset, flow_* | | not built yet | | pending |
