@@ -51,7 +51,7 @@ record, and `signoff/pending` lists every row that is not met yet.
 | bitline_low | -250 mV or higher | -24.7 to -28.8 mV at code 1 in the runs that finished; the wmargin bench reads -231 mV at code 7 at ff_hot | every corner, 2 | pending |
 | read_access | 4.0 ns or less | 0.60 to 1.24 ns over the five corners, worst at ss_cold (CI, 2026-12-23); with the planted fault (sense amplifier on swapped bit-lines) 10 ns, the capped value of a wrong read | every corner | met |
 | read_snm | 80 mV or more, worst of 64 | 121 mV (fs_hot) worst of 320 runs (CI, 2026-12-23) | every corner, 64 | met |
-| puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 10.9% flipped at worst (stretch missed), 49.2% ones (CI, 2026-12-23; the puf bench drives the array and header alone) | tt, 2 | met, stretch missed |
+| puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 10.9% flipped at worst (stretch missed), 49.2% ones (CI, 2026-12-23 at 11:41; the puf bench drives the array and header alone); a later CI run the same day stopped the bench at its 30-minute time-out | tt, 2 | pending (run time), stretch missed |
 | standby | 2 uA or less | 0.88 uA (CI, 2026-12-23) | ff_hot | met |
 | supply | 90 uA or less | 100.4 uA at code 3 (CI, 2026-12-23): array 49.2, timing 36.2, clock gate 7.0, latches 4.9, decoder 2.4, header 0.7 uA (block split outside CI); 79.3 uA before the clock gate, the held clear and the new delay stages, with the timing block at 22.0 uA | tt | pending |
 | march_iterations (project) | 80,000 or fewer | 120,540 at tt seed 1; seed 2 stopped at 4.09 us after 206,272 (march runs of 2026-12-23) | tt, 2 | pending |
