@@ -136,11 +136,11 @@ module soc_driver (
             read_rows(1);
             write_rows(0);
             read_rows(0);
-            for (int row = 0; row < 16; row++)
-                cells_ok += count_ones(~(flipped[row] ^ ~response[row]) & ~(restored[row] ^ response[row]));
             // each row as read back, complement then original, so that a miss can be placed
-            for (int row = 0; row < 16; row++)
+            for (int row = 0; row < 16; row++) begin
+                cells_ok += count_ones(~(flipped[row] ^ ~response[row]) & ~(restored[row] ^ response[row]));
                 $display("read back row %0d: %h %h", row, flipped[row], restored[row]);
+            end
         end
         $display("cells_ok = %0d", cells_ok);
         $display("march_done = %0d", ready_seen && words == 16);
