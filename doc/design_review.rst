@@ -146,7 +146,9 @@ trial runs of the core. The status column says what has been built so far and wh
      - The project row ``march_iterations`` (80,000 at tt) and the function rows. KLU is in the
        configuration, the march deck sets xtrtol 7 and prints ``iterations``. Open: a run takes about
        120,000 iterations at a 0.2 ns maximum step, and longer steps, shunts and breakpoints cost more
-       (Design failures, longer steps, shunts and tolerances tried against the march cost).
+       (Design failures, longer steps, shunts and tolerances tried against the march cost). By phase at
+       tt: about 41,000 iterations in the VDDA ramp and about 720 an access, against 220 a ramp cycle and
+       510 to 620 an access in the budget.
    * - R10
      - CLK drives 25 latches, the timing block and the header, about 70 fF, and the latches and timing
        toggle in every idle cycle.

@@ -53,7 +53,7 @@ record, and `signoff/pending` lists every row that is not met yet.
 | read_snm | 80 mV or more, worst of 64 | 121 mV (fs_hot) worst of 320 runs (CI, 2026-12-23) | every corner, 64 | met |
 | puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 10.9% flipped at worst (stretch missed), 49.2% ones (CI, 2026-12-23 at 11:41; the puf bench drives the array and header alone); a later CI run the same day stopped the bench at its 30-minute time-out | tt, 2 | pending (run time), stretch missed |
 | standby | 2 uA or less | 0.88 uA (CI, 2026-12-23) | ff_hot | met |
-| supply | 90 uA or less | 100.4 uA at code 3 (CI, 2026-12-23): array 49.2, timing 36.2, clock gate 7.0, latches 4.9, decoder 2.4, header 0.7 uA (block split outside CI); 79.3 uA before the clock gate, the held clear and the new delay stages, with the timing block at 22.0 uA | tt | pending |
+| supply | 90 uA or less | 85.3 uA at code 3 (signoff sim, 2026-12-23, schematic), after the row-hold latch's node was parted from the write-enable stack; 100.4 uA before (CI, 2026-12-23) | tt | met |
 | march_iterations (project) | 80,000 or fewer | 120,540 at tt seed 1; seed 2 stopped at 4.09 us after 206,272 (signoff sim at tt in a working copy with the march time-out raised, 2026-12-23, schematic) | tt, 2 | pending |
 | replica_write_need (project) | code 5 or less | 0 on all 16 seeds (CI, 2026-12-23) | sf_cold, 16 | met |
 | warm_restart (project) | no cell changes | 1 cell at ss_cold seed 2, none in the other nine runs (CI, 2026-12-23) | every corner, 2 | pending |
