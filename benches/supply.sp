@@ -12,8 +12,10 @@ Vclk clk_src 0 PULSE(0 {vdd} 300n 100p 100p 9.9n 20n)
 Rclk clk_src clk 200
 
 * write on even cycles, read the same row on odd ones; the row address counts up every pair
-Vwr wr_src 0 PULSE(0 {vdd} 290n 100p 100p 19.9n 40n)
-Vrd rd_src 0 PULSE(0 {vdd} 310n 100p 100p 19.9n 40n)
+* 17 pairs, the last read in the cycle from 960 ns; from 980 ns the clock runs with no command, as with CEN
+* high at the macro's pins
+Vwr wr_src 0 PULSE(0 {vdd} 290n 100p 100p 19.9n 40n 17)
+Vrd rd_src 0 PULSE(0 {vdd} 310n 100p 100p 19.9n 40n 17)
 Va0 a0_src 0 PULSE(0 {vdd} 330n 100p 100p 39.9n 80n)
 Va1 a1_src 0 PULSE(0 {vdd} 370n 100p 100p 79.9n 160n)
 Va2 a2_src 0 PULSE(0 {vdd} 450n 100p 100p 159.9n 320n)
@@ -80,10 +82,15 @@ Cq15 q15 0 3f
 .control
 set num_threads=1
 save i(vdd)
-tran 1n 980n
+tran 1n 1180n
 
 * 16 write and read pairs, whole cycles only
 meas tran i_avg avg i(vdd) from=340n to=980n
 let idd_ua = -i_avg * 1e6
 print idd_ua
+
+* idle: clock running, no command, from the cycle after the last read
+meas tran i_idle avg i(vdd) from=1020n to=1180n
+let idle_ua = -i_idle * 1e6
+print idle_ua
 .endc

@@ -45,16 +45,16 @@ record, and `signoff/pending` lists every row that is not met yet.
 
 | row | limit | figure | corner, samples | status |
 |---|---|---|---|---|
-| function_typical, function | power-up read, calibration, complement and original written and read back, 1 = pass | met at ss_cold (seed 1), sf_cold (seed 2) and fs_hot (both); at tt seed 1 wrote back 243 of 256 cells, whose 13 misses the solver made in one step at the end of a write pulse (Design failures), and seed 2 stopped at 4.09 us; the other three runs stopped between 2.93 and 4.47 us. In CI the 12-minute time-out stops every run | every corner, 2 | pending |
+| function_typical, function | power-up read, calibration, complement and original written and read back, 1 = pass | at tt after the row-hold fix: met on seed 1, 231 of 256 cells read back on seed 2 (signoff sim in a working copy with the time-out raised, paused every 250 ns to count iterations, 2026-12-23, schematic); before it: met at ss_cold (seed 1), sf_cold (seed 2) and fs_hot (both), tt seed 1 wrote back 243 cells (solver flips, Design failures), five runs stopped between 2.93 and 4.47 us. In CI the 12-minute time-out stops every run | every corner, 2 | pending |
 | calibration | 64 cycles or fewer | 2 cycles, code 1, in every run that reached it (9 of 10) | every corner, 2 | pending |
-| write_readback | 256 cells | 256 in the four runs that finished, 243 at tt seed 1 | every corner, 2 | pending |
+| write_readback | 256 cells | at tt 256 (seed 1) and 231 (seed 2) after the row-hold fix; 256 in the four other runs that finished before it | every corner, 2 | pending |
 | bitline_low | -250 mV or higher | -24.7 to -28.8 mV at code 1 in the runs that finished; the wmargin bench reads -231 mV at code 7 at ff_hot | every corner, 2 | pending |
 | read_access | 4.0 ns or less | 0.60 to 1.24 ns over the five corners, worst at ss_cold (CI, 2026-12-23); with the planted fault (sense amplifier on swapped bit-lines) 10 ns, the capped value of a wrong read | every corner | met |
 | read_snm | 80 mV or more, worst of 64 | 121 mV (fs_hot) worst of 320 runs (CI, 2026-12-23) | every corner, 64 | met |
 | puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 10.9% flipped at worst (stretch missed), 49.2% ones (CI, 2026-12-23 at 11:41; the puf bench drives the array and header alone); a later CI run the same day stopped the bench at its 30-minute time-out | tt, 2 | pending (run time), stretch missed |
 | standby | 2 uA or less | 0.88 uA (CI, 2026-12-23) | ff_hot | met |
-| supply | 90 uA or less | 85.3 uA at code 3 (signoff sim, 2026-12-23, schematic), after the row-hold latch's node was parted from the write-enable stack; 100.4 uA before (CI, 2026-12-23) | tt | met |
-| march_iterations (project) | 80,000 or fewer | 120,540 at tt seed 1; seed 2 stopped at 4.09 us after 206,272 (signoff sim at tt in a working copy with the march time-out raised, 2026-12-23, schematic) | tt, 2 | pending |
+| supply | 90 uA or less | 85.3 uA at code 3 (signoff sim, 2026-12-23, schematic), after the row-hold latch's node was parted from the write-enable stack; 100.4 uA before (CI, 2026-12-23). Idle, clock running with no command: 2.73 uA (same run) | tt | met |
+| march_iterations (project) | 80,000 or fewer | 119,678 (seed 1) and 122,915 (seed 2) at tt, about 41,000 of them in the VDDA ramp and about 720 an access (the same working-copy runs, 2026-12-23, schematic) | tt, 2 | pending |
 | replica_write_need (project) | code 5 or less | 0 on all 16 seeds (CI, 2026-12-23) | sf_cold, 16 | met |
 | warm_restart (project) | no cell changes | 1 cell at ss_cold seed 2, none in the other nine runs (CI, 2026-12-23) | every corner, 2 | pending |
 | model_access, logic_bench, logic_reset, flow_* | | not built yet | | pending |
