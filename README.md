@@ -53,7 +53,7 @@ record, and `signoff/pending` lists every row that is not met yet.
 | read_snm | 80 mV or more, worst of 64 | 121 mV (fs_hot) worst of 320 runs (CI, 2026-12-23) | every corner, 64 | met |
 | puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 10.9% flipped at worst (stretch missed), 49.2% ones (CI, 2026-12-23 at 11:41; the puf bench drives the array and header alone); a later CI run the same day stopped the bench at its 30-minute time-out | tt, 2 | pending (run time), stretch missed |
 | standby | 2 uA or less | 0.88 uA (CI, 2026-12-23) | ff_hot | met |
-| supply | 90 uA or less | 85.3 uA at code 3 (signoff sim, 2026-12-23, schematic), after the row-hold latch's node was parted from the write-enable stack; 100.4 uA before (CI, 2026-12-23). Idle, clock running with no command: 2.73 uA (same run) | tt | met |
+| supply | 90 uA or less | 85.3 uA at code 3 (CI, 2026-12-23 at 20:26, schematic), after the row-hold latch's node was parted from the write-enable stack; 100.4 uA before (CI, 2026-12-23). Idle, clock running with no command: 2.73 uA (same CI run, printed, no row) | tt | met |
 | march_iterations (project) | 80,000 or fewer | 119,678 (seed 1) and 122,915 (seed 2) at tt, about 41,000 of them in the VDDA ramp and about 720 an access (the same working-copy runs, 2026-12-23, schematic) | tt, 2 | pending |
 | replica_write_need (project) | code 5 or less | 0 on all 16 seeds (CI, 2026-12-23) | sf_cold, 16 | met |
 | warm_restart (project) | no cell changes | 1 cell at ss_cold seed 2, none in the other nine runs (CI, 2026-12-23) | every corner, 2 | pending |
@@ -64,9 +64,9 @@ min, restart about 2.3 min, snm 1.5 s a sample, wmargin about 25 s a run. A marc
 about 117,000 to 122,000 Newton iterations and 46 to 48 minutes with ten runs sharing the 8 cores (the
 march runs of 2026-12-23), against the architecture's budget of 80,000 iterations and 8 minutes at tt
 (12 at most).
-A whole `.ci/run` on a clean clone took about 47 minutes on 8 cores (a check run on 2026-12-23): 43
-minutes in the spec check, in which every march run stops at its 12-minute time-out and the puf bench
-finishes its five conditions, and 3 minutes for the planted fault.
+A whole `.ci/run` on a clean clone took about 57 minutes on 8 cores (the CI run of 2026-12-23 at 20:26):
+50 minutes in the spec check, in which every march run stops at its 12-minute time-out and the puf bench
+stopped at its 30-minute time-out, and 4 minutes for the planted fault.
 
 ## Running it
 
