@@ -55,8 +55,11 @@ save v(puf_valid) v(ready) v(xcore.vdda)
 set xtrtol=7
 * Steps of 0.3 to 0.5 ns through the first clear access fail Newton, and ngspice does not recover at
 * any shorter step; a 0.2 ns maximum step runs the clear at every corner tried.
+* The SoC driver raises DONE once it has printed its figures; 5 us covers a calibration of about 24 cycles.
+stop when v(done) > 0.5
 tran 1n 5u 0 0.2n
 rusage traniter tranpoints
+let t_end = time[length(time) - 1]
 
 * settled states just before the power-up read opens row 0
 meas tran t_valid when v(puf_valid)=$&vhalf rise=1
@@ -71,7 +74,7 @@ end
 * bit-line low in memory mode, at the calibrated code
 meas tran t_ready when v(ready)=$&vhalf rise=1
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  meas tran blmin_{$c}_0 min v(xcore.xarr.xcol{$c}.bl) from=$&t_ready to=5u
-  meas tran blmin_{$c}_1 min v(xcore.xarr.xcol{$c}.blb) from=$&t_ready to=5u
+  meas tran blmin_{$c}_0 min v(xcore.xarr.xcol{$c}.bl) from=$&t_ready to=$&t_end
+  meas tran blmin_{$c}_1 min v(xcore.xarr.xcol{$c}.blb) from=$&t_ready to=$&t_end
 end
 .endc

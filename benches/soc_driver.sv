@@ -13,7 +13,8 @@ module soc_driver (
     output logic        WEN,
     output logic [3:0]  A,
     output logic [15:0] D,
-    output logic        PUF_REQ
+    output logic        PUF_REQ,
+    output logic        DONE
 );
 
     localparam int STARTUP_LIMIT = 400;
@@ -35,6 +36,7 @@ module soc_driver (
         A = 4'd0;
         D = 16'h0000;
         PUF_REQ = 1'b0;
+        DONE = 1'b0;
         words = 0;
         cycle = 0;
         last_word_cycle = 0;
@@ -144,6 +146,9 @@ module soc_driver (
         end
         $display("cells_ok = %0d", cells_ok);
         $display("march_done = %0d", ready_seen && words == 16);
+        // everything is printed; the bench stops the transient on this edge
+        @(negedge CLK);
+        DONE <= 1'b1;
     end
 
 endmodule
@@ -155,12 +160,12 @@ endmodule
 module tupnbl_soc (
     input  logic [0:18] analog_in,
     output logic [0:30] core_out,
-    output logic [0:5]  status_out
+    output logic [0:6]  status_out
 );
 
     logic        CLK, RST_N, RQ;
     logic [15:0] Q;
-    logic        CEN, WEN, PUF_REQ;
+    logic        CEN, WEN, PUF_REQ, DONE;
     logic [3:0]  A;
     logic [15:0] D;
     logic        READY, PUF_VALID, CAL_FAIL;
@@ -196,13 +201,14 @@ module tupnbl_soc (
     assign core_out[29] = HDR_N;
     assign core_out[30] = VCLAMP;
 
-    // ready puf_valid cal_fail cal_code0..cal_code2
+    // ready puf_valid cal_fail cal_code0..cal_code2 done
     assign status_out[0] = READY;
     assign status_out[1] = PUF_VALID;
     assign status_out[2] = CAL_FAIL;
     for (genvar i = 0; i < 3; i++) begin : cal_code_bits
         assign status_out[3 + i] = CAL_CODE[i];
     end
+    assign status_out[6] = DONE;
 
     tupnbl_ctrl controller (
         .CLK(CLK), .RST_N(RST_N), .CEN(CEN), .WEN(WEN), .A(A), .D(D), .PUF_REQ(PUF_REQ),
@@ -214,7 +220,7 @@ module tupnbl_soc (
     soc_driver soc (
         .CLK(CLK), .RST_N(RST_N), .Q(Q), .READY(READY), .PUF_VALID(PUF_VALID),
         .CAL_FAIL(CAL_FAIL), .CAL_CODE(CAL_CODE), .CEN(CEN), .WEN(WEN), .A(A), .D(D),
-        .PUF_REQ(PUF_REQ)
+        .PUF_REQ(PUF_REQ), .DONE(DONE)
     );
 
 endmodule

@@ -14,7 +14,7 @@ asoc [soc_clk soc_rst_n soc_q0 soc_q1 soc_q2 soc_q3 soc_q4 soc_q5 soc_q6 soc_q7 
 + [soc_a0 soc_a1 soc_a2 soc_a3 soc_rd soc_wr soc_clr soc_rwr soc_rdata soc_code0 soc_code1
 + soc_code2 soc_din0 soc_din1 soc_din2 soc_din3 soc_din4 soc_din5 soc_din6 soc_din7 soc_din8
 + soc_din9 soc_din10 soc_din11 soc_din12 soc_din13 soc_din14 soc_din15 soc_ramp_en soc_hdr_n
-+ soc_vclamp soc_ready soc_puf_valid soc_cal_fail soc_cal_code0 soc_cal_code1 soc_cal_code2] soc_logic
++ soc_vclamp soc_ready soc_puf_valid soc_cal_fail soc_cal_code0 soc_cal_code1 soc_cal_code2 soc_done] soc_logic
 .model soc_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/march.vvp"] delay=100p
 
 * outputs with 100 ps edges
@@ -27,8 +27,8 @@ asoc_out [soc_a0 soc_a1 soc_a2 soc_a3 soc_rd soc_wr soc_clr soc_rwr soc_rdata so
 + soc_drv_din2 soc_drv_din3 soc_drv_din4 soc_drv_din5 soc_drv_din6 soc_drv_din7 soc_drv_din8
 + soc_drv_din9 soc_drv_din10 soc_drv_din11 soc_drv_din12 soc_drv_din13 soc_drv_din14
 + soc_drv_din15 soc_drv_ramp_en soc_drv_hdr_n soc_drv_vclamp] soc_drive
-asoc_status [soc_ready soc_puf_valid soc_cal_fail soc_cal_code0 soc_cal_code1 soc_cal_code2]
-+ [ready puf_valid cal_fail cal_code0 cal_code1 cal_code2] soc_drive
+asoc_status [soc_ready soc_puf_valid soc_cal_fail soc_cal_code0 soc_cal_code1 soc_cal_code2 soc_done]
++ [ready puf_valid cal_fail cal_code0 cal_code1 cal_code2 done] soc_drive
 .model soc_drive dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 
 * source impedance into the core's pins
