@@ -148,7 +148,10 @@ trial runs of the core. The status column says what has been built so far and wh
        120,000 iterations at a 0.2 ns maximum step, and longer steps, shunts and breakpoints cost more
        (Design failures, longer steps, shunts and tolerances tried against the march cost). By phase at
        tt: about 41,000 iterations in the VDDA ramp and about 720 an access, against 220 a ramp cycle and
-       510 to 620 an access in the budget.
+       510 to 620 an access in the budget. About 80% of the time points sit at the 0.2 ns cap, so the
+       budget needs longer steps in quiet cycles, and every setting tried so far stops the run at a
+       self-timed edge or at the end of the clear. The march now stops when the SoC driver has printed its
+       figures, which saves the idle end.
    * - R10
      - CLK drives 25 latches, the timing block and the header, about 70 fF, and the latches and timing
        toggle in every idle cycle.
