@@ -50,7 +50,7 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     save v(xcore.xarr.xcol{$c}.xc{$r}.q) v(xcore.xarr.xcol{$c}.xc{$r}.qb)
   end
 end
-save v(puf_valid) v(ready) v(xcore.vdda)
+save v(puf_valid) v(ready) v(done) v(xcore.vdda)
 * The bridges would otherwise cut the analog truncation tolerance to 1.
 set xtrtol=7
 * Steps of 0.3 to 0.5 ns through the first clear access fail Newton, and ngspice does not recover at
