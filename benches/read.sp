@@ -74,7 +74,17 @@ Cq15 q15 0 3f
 
 .control
 set num_threads=1
-save v(xcore.wl14) v(xcore.wl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+
+* 3 sigma weak cell at row 15 of column 15, a stand-in
+* Its access and pull-down thresholds are raised by 2.5 of their own mismatch sigma, which at ss_cold
+* gives the 3 sigma low read current of the kit's mismatch model (23.3 uA against 29.2 uA over 500
+* fixed-seed draws). The names are the schematic's, so a drawn column must carry the same shift.
+alter @n.xcore.xarr.xcol15.xc15.xmn1.nsg13_lv_nmos[delvto] = 0.0494
+alter @n.xcore.xarr.xcol15.xc15.xmn2.nsg13_lv_nmos[delvto] = 0.0494
+alter @n.xcore.xarr.xcol15.xc15.xmn3.nsg13_lv_nmos[delvto] = 0.0605
+alter @n.xcore.xarr.xcol15.xc15.xmn4.nsg13_lv_nmos[delvto] = 0.0605
+
+save v(xcore.sae) v(xcore.xarr.xcol15.bl) v(xcore.xarr.xcol15.blb) v(xcore.wl14) v(xcore.wl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 tran 0.5n 385n
 
 * every bit must reach row 15's value (5555) from row 14's (AAAA); a bit that never does counts as the
@@ -99,4 +109,11 @@ foreach i 1 3 5 7 9 11 13 15
 end
 let access_ns = worst * 1e9
 print access_ns
+
+* bit-line split of the weak cell's column at SAE
+meas tran t_sae when v(xcore.sae)=$&vhalf rise=1 td=355n
+meas tran bl_sae find v(xcore.xarr.xcol15.bl) at=$&t_sae
+meas tran blb_sae find v(xcore.xarr.xcol15.blb) at=$&t_sae
+let split_mv = abs(bl_sae - blb_sae) * 1000
+print split_mv
 .endc

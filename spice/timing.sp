@@ -63,12 +63,20 @@ XMP8C PCH_N CLRH_N VDD VDD sg13_lv_pmos w=2.5u l=0.16u as=0.85p ad=0.85p ps=5.68
 XMN8 PCH_N START_N N8 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMN8C N8 CLRH_N VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* sense delay, a long-channel PMOS charging a MIM, reset hard in the low phase
+* boost delay, a long-channel PMOS charging a MIM, reset hard in the low phase
 * The kit's poly resistors (r3_cmc) stopped the whole-core transient as these nodes ramped, so the
 * delays charge their MIMs through long PMOS instead. They move by about 1.9 to 1 from ss_cold to ff_hot.
 XMP9 T1 START_N VDD VDD sg13_lv_pmos w=0.30u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC1 T1 VSS cap_cmim w=3u l=3u
 XMN9 T1 START_N VSS VSS sg13_lv_nmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* sense delay, same construction on a smaller MIM
+* Sized for 150 mV of bit-line split from a 3 sigma weak cell at sf_cold, where the fast PMOS runs
+* this ramp early against a slow cell. Every other corner fires later against its cell and only
+* spends read energy. The boost keeps its own ramp, so this one moves no write timing.
+XMP43 T3 START_N VDD VDD sg13_lv_pmos w=0.30u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XC3 T3 VSS cap_cmim w=2.5u l=2.5u
+XMN43 T3 START_N VSS VSS sg13_lv_nmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * write pulse delay, same construction, about 3 ns at tt and 2.4 ns at ff_hot
 XMP10 T2 START_N VDD VDD sg13_lv_pmos w=0.30u l=1.8u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -86,12 +94,16 @@ XMP14 D2 D2X VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XMN14 D2 D2X VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP15 D2_N D2 VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN15 D2_N D2 VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP44 D3_N T3 VDD VDD sg13_lv_pmos w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN44 D3_N T3 VSS VSS sg13_lv_nmos w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP45 D3 D3_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN45 D3 D3_N VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* sense enable on reads, from D1 until D2
+* sense enable on reads, from D3 until D2
 XMP16 SAE_N RD VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP17 SAE_N D1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP17 SAE_N D3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMP18 SAE_N D2_N VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMN16 SAE_N D1 E1 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN16 SAE_N D3 E1 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN17 E1 RD E2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN18 E2 D2_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
