@@ -5,7 +5,7 @@
 .include spice/tupnbl_core.sp
 .include benches/cells_ic.inc
 
-* hold at the pins, CLK rise (50%) to the input's change (50%), as stated in the datasheet
+* hold stated at the pins, from CLK rise (50%) to the input's change (50%)
 .param hold=0.5n
 
 Vdd vdd 0 {vdd}
