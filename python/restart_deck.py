@@ -40,6 +40,10 @@ CLEAR_ROWS_UP = (1.07, 0.30)
 CLEAR_EXIT = {"wl_down": (1.12, 0.16), "we_down": (3.46, 0.28), "pch_down": (3.67, 0.27),
               "blh_down": (3.78, 0.39)}
 
+# VDDA starts from 0 V, held by the clamp until shortly before the first clear access. With the
+# clamp off the operating point of the floating VDDA failed at ss_cold.
+POWER_UP = 5.0
+
 SETTLED = 10.0
 CLEARED = 4.0
 
@@ -144,7 +148,8 @@ def drives(vdd):
         ("hdr_n", pwl(vdd, [step(fall(WRITE_START - MAIN), "0", launch),
                             step(fall(RESTART), vdd, launch),
                             step(fall(END - MAIN), "0", launch)])),
-        ("vclamp", pwl("0", [step(fall(FIRST + 1), vdd, launch),
+        ("vclamp", pwl(vdd, [(POWER_UP, "0", PIN_EDGE),
+                             step(fall(FIRST + 1), vdd, launch),
                              step(fall(first_exit), "0", launch),
                              step(fall(RESTART + 1), vdd, launch),
                              step(fall(restart_exit), "0", launch)])),
@@ -219,11 +224,8 @@ def deck():
         "* output pin and its wire",
         "Cw_q q 0 3f",
         "",
-        "* Power-up: reset holds the header and the clamp off, and VDDA starts from 0 V.",
-        ".ic v(vdda)=0",
-        "",
-        "* reltol at 1e-3, as in the puf bench, halves the run time against 1e-4",
-        ".option method=gear reltol=1e-3",
+        "* The configuration's reltol of 1e-4 stands. At 1e-3 the kick of the closing wordlines came out up to",
+        "* 1 mV apart in two identical clears, which is as much as decides a marginal cell.",
         ".control",
         "set num_threads=1",
         saves,
@@ -253,12 +255,17 @@ def deck():
         f"let prior = {window(first_clear_end, CLEARED)}",
         f"let cleared = {window(clear_end, CLEARED)}",
         f"let second = {window(end)}",
+        "* PUF_REQ entry to 10 ns past its clear, and both ramps and main phases with the bit-lines precharged",
+        f"let entry = {window(clear_end + SETTLED, clear_end + SETTLED - written_end)}",
+        f"let ramps = {window(first_end, first_end - first_clear_end - SETTLED)} + {window(end, end - clear_end - SETTLED)}",
         "let flips = 0",
         "let unwritten = 0",
         "let differ = 0",
         "let residue = 0",
         "let shift = 0",
         "let excess = -1",
+        "let entry_excess = 0",
+        "let ramp_excess = 0",
     ]
     for row in range(ROWS):
         split = f"({cell(row, 'q')} - {cell(row, 'qb')})"
@@ -272,10 +279,20 @@ def deck():
             "let residue = (residue + level + abs(residue - level)) / 2",
             f"let level = vecmax(abs({cell(row, 'qb')}) * cleared)",
             "let residue = (residue + level + abs(residue - level)) / 2",
-            f"let level = vecmax({cell(row, 'q')} - v(vdda))",
+            f"let above = {cell(row, 'q')} - v(vdda)",
+            "let level = vecmax(above)",
             "let excess = (excess + level + abs(excess - level)) / 2",
-            f"let level = vecmax({cell(row, 'qb')} - v(vdda))",
+            "let level = vecmax(above * entry)",
+            "let entry_excess = (entry_excess + level + abs(entry_excess - level)) / 2",
+            "let level = vecmax(above * ramps)",
+            "let ramp_excess = (ramp_excess + level + abs(ramp_excess - level)) / 2",
+            f"let above = {cell(row, 'qb')} - v(vdda)",
+            "let level = vecmax(above)",
             "let excess = (excess + level + abs(excess - level)) / 2",
+            "let level = vecmax(above * entry)",
+            "let entry_excess = (entry_excess + level + abs(entry_excess - level)) / 2",
+            "let level = vecmax(above * ramps)",
+            "let ramp_excess = (ramp_excess + level + abs(ramp_excess - level)) / 2",
             f"let moved = mean({split} * cleared) / mean(cleared) - mean({split} * prior) / mean(prior)",
             "let shift = (shift + abs(moved) + abs(shift - abs(moved))) / 2",
             "if before ne after",
@@ -288,12 +305,16 @@ def deck():
         "let residue_mv = 1000 * residue",
         "let shift_mv = 1000 * shift",
         "let excess_mv = 1000 * excess",
+        "let restart_clear_excess_mv = 1000 * entry_excess",
+        "let ramp_excess_mv = 1000 * ramp_excess",
         'echo "restart_flips = $&flips"',
         'echo "restart_residue_mv = $&residue_mv"',
         'echo "restart_shift_mv = $&shift_mv"',
         'echo "restart_written = $&written_cells"',
         'echo "restart_repeat_errors = $&differ"',
         'echo "excess_mv = $&excess_mv"',
+        'echo "restart_clear_excess_mv = $&restart_clear_excess_mv"',
+        'echo "ramp_excess_mv = $&ramp_excess_mv"',
         ".endc",
         ".end",
         "",
