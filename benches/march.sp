@@ -39,8 +39,10 @@ Cq15 q15 0 3f
 
 .csparam vhalf={vdd/2}
 
-* A looser tolerance than the other benches, which the march needs to stay inside its iteration budget
-.option method=gear reltol=1e-3
+* A looser tolerance than the other benches, which the march needs to stay inside its iteration budget.
+* chgtol keeps their charge floor for the truncation check: each PSP device holds well under 1 fC of a
+* storage node, so at the default floor the solver could flip a cell within one step unchecked.
+.option method=gear reltol=1e-3 chgtol=1e-15
 
 .control
 set num_threads=1

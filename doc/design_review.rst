@@ -158,15 +158,19 @@ trial runs of the core. The status column says what has been built so far and wh
      - Serious
      - A clock gate, the only core load on the pin besides the feeder, passes CLK to CLKC only in cycles
        with a command.
-     - Built (the clock_gate block). Open: the read bench at trap and 1e-3, and the idle-current figure
-       of the supply bench.
+     - Built (the clock_gate block). The supply bench prints the idle current, 2.73 uA at tt. A copy of
+       the read bench at trap and reltol 1e-3 ran to the end at tt (0.671 ns, 4,182 iterations) and at
+       ss_cold (1.070 ns, 4,407 iterations), schematic, 2026-12-24.
    * - R11
      - The bit-lines return to VDD between CLR accesses with VDDA at 0 V, and the replica column is not
        cleared.
      - Serious
      - Hold every bit-line at 0 V through the whole clear, clear all rows at once, clear the replica.
-     - Built in the timing block, the decoder and the replica column. Open: ``restart.excess_mv``, and the
-       restart bench still drives the column with the earlier row-by-row clear.
+     - Built in the timing block, the decoder and the replica column. The restart bench drives its column
+       with the held clear at delays measured on the whole core. ``restart.excess_mv`` (project row
+       ``clear_excess``, 300 mV or less at every corner) reads 62.9 to 95.0 mV, largest where the first
+       wordlines rise after power-up (signoff sim, 2026-12-24, schematic). Open: a reset in the ramp
+       inside the configuration, and the march's end of clear.
    * - R12
      - With the 0.15/0.20 um pull-up the replica writes at code 0 at sf_cold on every seed, so the assist
        never acts.
@@ -182,7 +186,10 @@ trial runs of the core. The status column says what has been built so far and wh
      - SAE fires with the bit-lines about 890 mV apart at tt.
      - Minor
      - Time SAE for 150 mV at ss_cold with a 3 sigma weak cell.
-     - Open.
+     - SAE has its own ramp, sized at sf_cold, where it runs earliest against its cell. The read bench
+       carries a stand-in 3 sigma weak cell. The project row ``sense_split`` reads 161 mV at sf_cold,
+       247 mV at ss_cold and 349 mV at tt (signoff sim, 2026-12-23, schematic). Open: the wordline
+       closes 0.36 ns after SAE, so a read still swings the low bit-line by about 1.1 V (supply 85.9 uA).
    * - R15
      - The first march budget of 50,000 iterations could not hold with both write passes.
      - Serious
@@ -192,13 +199,17 @@ trial runs of the core. The status column says what has been built so far and wh
      - A restart clamps VDDA before any wordline opens, so high nodes stop a threshold above VDDA.
      - Minor
      - The first clear access runs with the clamp still off, and reset enters the same state.
-     - Built in the controller; the quick tests check the reset, PUF_REQ and mid-ramp entries. Open: the
-       march's PUF_REQ case and ``restart.excess_mv``.
+     - Built in the controller; the quick tests check the reset, PUF_REQ and mid-ramp entries. The
+       restart bench enters its restart as PUF_REQ does, and its clear excess reads 3.9 to 5.6 mV at
+       every corner (whole-core trials at four corners: 13 to 16 mV). Open: the bench drains VDDA through
+       one column (0.66 V at clamp-on at tt against 0.33 V in the core), and the march's PUF_REQ case.
    * - R17
      - The core's latches close on CLKC, about 0.3 ns after CLK at ss_cold.
      - Minor
      - State the hold against CLK with that delay in it.
-     - Open.
+     - The hold is 0.5 ns after CLK rise at the pins. CLK to CLKC is 182 to 336 ps, longest at ss_cold.
+       The hold bench and the project row ``input_hold`` show no input taken at ss_cold; copies of the
+       bench took none at 0.3 ns and 14 of 25 at 0.2 ns (schematic, 2026-12-24).
    * - R18
      - The feeder ramps VDDA in 1.62 to 1.68 us, not the 2 us of the puf row.
      - Minor
@@ -228,15 +239,18 @@ the plan, working cases by hand.
      - Serious
      - A row hold set only by the first clear access, so the drivers have the low phase to ground the
        bit-lines before any row opens.
-     - Built. Open: a reset-in-ramp case with a storage-node excess figure at ss_cold and ff_hot.
+     - Built. A whole-core trial with a reset in ramp cycle 5 (outside the configuration, schematic,
+       2026-12-24) reached 28 mV at ss_cold and 53 mV at ff_hot on array cells and 122 mV on a replica
+       cell; one ss_cold sample failed its operating point. Open: the case inside the configuration.
    * - C2
      - At the end of the clear at ss_cold, the precharge waits only for WLEN (about 0.2 ns) while the
        wordlines take up to 0.4 ns to fall, so the nodes charge towards 0.35 to 0.6 V with VDDA at 0 V.
      - Serious
      - Release the drivers and the precharge hold from a copy of CLR whose fall is delayed by more than
        1 ns, and let the wordlines follow CLR itself.
-     - Built (a long-channel stage in the timing block), its delay not yet measured. Open: the same
-       excess figure over the end of the clear in the march and puf benches.
+     - Built (a long-channel stage in the timing block). Whole-core runs at tt, ss_cold, ff_hot and fs_hot
+       close the rows 2.3 to 3.5 ns before WE falls (schematic, 2026-12-24). Open: the excess figure over
+       the end of the clear in the march.
 
 Review of the bit-line hold
 ---------------------------
@@ -261,14 +275,15 @@ plan.
      - Major
      - Keep the precharge off and the drivers on through the ramp, and release the bit-line hold when
        the main header turns on.
-     - Open. At tt no storage node rose more than 1 mV above VDDA through the first 600 ns of the ramp
-       (800 ns march run, schematic). The excess figure at ff_hot stands in the pending list with the other clear excess cases.
+     - The restart bench's ramp excess is at most 4.8 mV through both ramps at every corner (3.98 mV at
+       ff_hot; signoff sim, 2026-12-24, schematic).
    * - H2
      - WE and the bit-line hold fall through paths of equal depth from the delayed CLR. If the hold falls
        first, the drivers write DIN = 0 onto the bit-lines of closed rows for that gap.
      - Minor
      - End the WE hold and the bit-line hold on one edge, WE first.
-     - Open. At tt WE fell 0.3 ns before the hold, and the two bit-lines of every column stayed within
+     - Whole-core runs at tt, ss_cold, ff_hot and fs_hot without mismatch: WE falls 0.29 to 0.42 ns
+       before the hold (schematic, 2026-12-24). At tt the two bit-lines of every column stayed within
        70 mV of each other as they rose. The response's share of ones in the march at every corner
        shows a bias if one appears.
    * - H3
