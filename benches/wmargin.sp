@@ -1,5 +1,6 @@
-replica write margin, first boost code that writes the detector both ways
+write margin, first boost codes that write the replica detector and every cell of an array column both ways
 .include spice/replica_column.sp
+.include spice/column.sp
 
 .param bit0=0 bit1=0 bit2=0
 
@@ -7,58 +8,150 @@ replica write margin, first boost code that writes the detector both ways
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
 
-* write 0 from 1 ns, write 1 from 21 ns
-Vpch pch_src 0 PWL(0 0 1n 0 1.08n {vdd} 11n {vdd} 11.08n 0 21n 0 21.08n {vdd} 31n {vdd} 31.08n 0)
-Vrwe rwe_src 0 PWL(0 0 1.2n 0 1.28n {vdd} 5.6n {vdd} 5.68n 0 21.2n 0 21.28n {vdd} 25.6n {vdd} 25.68n 0)
-Vrdata rdata_src 0 PWL(0 0 15n 0 15.08n {vdd})
-Vwlen wlen_src 0 PWL(0 0 1.7n 0 1.78n {vdd} 4.7n {vdd} 4.78n 0 21.7n 0 21.78n {vdd} 24.7n {vdd} 24.78n 0)
-Vwl wl_src 0 PWL(0 0 1.8n 0 1.88n {vdd} 4.8n {vdd} 4.88n 0 21.8n 0 21.88n {vdd} 24.8n {vdd} 24.88n 0)
-Vnclamp nclamp_src 0 PWL(0 {vdd} 2.3n {vdd} 2.38n 0 5.0n 0 5.08n {vdd} 22.3n {vdd} 22.38n 0 25.0n 0 25.08n {vdd})
-Vbst bst_src 0 PWL(0 0 2.4n 0 2.48n {vdd} 5.3n {vdd} 5.38n 0 22.4n 0 22.48n {vdd} 25.3n {vdd} 25.38n 0)
+* shared column controls, one access every 20 ns from 1 ns
+Vpch pch_src 0 PULSE(0 {vdd} 1n 80p 80p 9.92n 20n)
+Vwlen wlen_src 0 PULSE(0 {vdd} 1.7n 80p 80p 2.92n 20n)
+Vnclamp nclamp_src 0 PULSE({vdd} 0 2.3n 80p 80p 2.62n 20n)
+Vbst bst_src 0 PULSE(0 {vdd} 2.4n 80p 80p 2.82n 20n)
 Vcode0 code0_src 0 {bit0*vdd}
 Vcode1 code1_src 0 {bit1*vdd}
 Vcode2 code2_src 0 {bit2*vdd}
 Rpch pch_src pch_n 300
-Rrwe rwe_src rwe 300
-Rrdata rdata_src rdata 300
 Rwlen wlen_src wlen 300
-Rwl wl_src wl15 300
 Rnclamp nclamp_src nclamp 300
 Rbst bst_src bst 300
 Rcode0 code0_src code0 300
 Rcode1 code1_src code1 300
 Rcode2 code2_src code2 300
 
-XREP 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl15 rwe 0 rdata bst nclamp code0 code1 code2 pch_n wlen rq vdd vdda 0 replica_column
+* replica detector, write 0 from 1 ns and write 1 from 21 ns
+Vrwe rwe_src 0 PWL(0 0 1.2n 0 1.28n {vdd} 5.6n {vdd} 5.68n 0 21.2n 0 21.28n {vdd} 25.6n {vdd} 25.68n 0)
+Vrdata rdata_src 0 PWL(0 0 15n 0 15.08n {vdd})
+Vrwl rwl_src 0 PWL(0 0 1.8n 0 1.88n {vdd} 4.8n {vdd} 4.88n 0 21.8n 0 21.88n {vdd} 24.8n {vdd} 24.88n 0)
+Rrwe rwe_src rwe 300
+Rrdata rdata_src rdata 300
+Rrwl rwl_src rwl 300
 
-* wordline, 16 array cells (two 0.20 um access gates each) and 55 um of Metal1
-Cw_wl wl15 0 20f
-* BST, bank driver gates of the 16 data columns (about 7 fF each) and 60 um of wire
-Cw_bst bst 0 120f
-* NCLAMP, clamp buffer inputs of the 16 data columns and 60 um of wire
-Cw_nclamp nclamp 0 30f
-* PCH_N, precharge gates of the 16 data columns and 60 um of wire
-Cw_pch pch_n 0 35f
+XREP 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl rwe 0 rdata bst nclamp code0 code1 code2 pch_n wlen rq vdd vdda 0 replica_column
+
+* array column, every row written 0 from 41 ns and 1 from 361 ns
+Vwe we_src 0 PULSE(0 {vdd} 41.2n 80p 80p 4.32n 20n)
+Vdin din_src 0 PWL(0 0 356n 0 356.08n {vdd})
+Rwe we_src we 300
+Rdin din_src din 300
+Vwl0 wl0_src 0 PULSE(0 {vdd} 41.8n 80p 80p 2.92n 320n)
+Vwl1 wl1_src 0 PULSE(0 {vdd} 61.8n 80p 80p 2.92n 320n)
+Vwl2 wl2_src 0 PULSE(0 {vdd} 81.8n 80p 80p 2.92n 320n)
+Vwl3 wl3_src 0 PULSE(0 {vdd} 101.8n 80p 80p 2.92n 320n)
+Vwl4 wl4_src 0 PULSE(0 {vdd} 121.8n 80p 80p 2.92n 320n)
+Vwl5 wl5_src 0 PULSE(0 {vdd} 141.8n 80p 80p 2.92n 320n)
+Vwl6 wl6_src 0 PULSE(0 {vdd} 161.8n 80p 80p 2.92n 320n)
+Vwl7 wl7_src 0 PULSE(0 {vdd} 181.8n 80p 80p 2.92n 320n)
+Vwl8 wl8_src 0 PULSE(0 {vdd} 201.8n 80p 80p 2.92n 320n)
+Vwl9 wl9_src 0 PULSE(0 {vdd} 221.8n 80p 80p 2.92n 320n)
+Vwl10 wl10_src 0 PULSE(0 {vdd} 241.8n 80p 80p 2.92n 320n)
+Vwl11 wl11_src 0 PULSE(0 {vdd} 261.8n 80p 80p 2.92n 320n)
+Vwl12 wl12_src 0 PULSE(0 {vdd} 281.8n 80p 80p 2.92n 320n)
+Vwl13 wl13_src 0 PULSE(0 {vdd} 301.8n 80p 80p 2.92n 320n)
+Vwl14 wl14_src 0 PULSE(0 {vdd} 321.8n 80p 80p 2.92n 320n)
+Vwl15 wl15_src 0 PULSE(0 {vdd} 341.8n 80p 80p 2.92n 320n)
+Rwl0 wl0_src wl0 300
+Rwl1 wl1_src wl1 300
+Rwl2 wl2_src wl2 300
+Rwl3 wl3_src wl3 300
+Rwl4 wl4_src wl4 300
+Rwl5 wl5_src wl5 300
+Rwl6 wl6_src wl6 300
+Rwl7 wl7_src wl7 300
+Rwl8 wl8_src wl8 300
+Rwl9 wl9_src wl9 300
+Rwl10 wl10_src wl10 300
+Rwl11 wl11_src wl11 300
+Rwl12 wl12_src wl12 300
+Rwl13 wl13_src wl13 300
+Rwl14 wl14_src wl14 300
+Rwl15 wl15_src wl15 300
+
+XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n 0 we 0 bst nclamp code0 code1 code2 din q vdd vdda 0 column
+
+* wordlines, 16 array cells (two 0.20 um access gates each) and 55 um of Metal1
+Cw_rwl rwl 0 20f
+Cw_wl0 wl0 0 20f
+Cw_wl1 wl1 0 20f
+Cw_wl2 wl2 0 20f
+Cw_wl3 wl3 0 20f
+Cw_wl4 wl4 0 20f
+Cw_wl5 wl5 0 20f
+Cw_wl6 wl6 0 20f
+Cw_wl7 wl7 0 20f
+Cw_wl8 wl8 0 20f
+Cw_wl9 wl9 0 20f
+Cw_wl10 wl10 0 20f
+Cw_wl11 wl11 0 20f
+Cw_wl12 wl12 0 20f
+Cw_wl13 wl13 0 20f
+Cw_wl14 wl14 0 20f
+Cw_wl15 wl15 0 20f
+* BST, bank driver gates of the other 15 data columns (about 7 fF each) and 60 um of wire
+Cw_bst bst 0 113f
+* NCLAMP, clamp buffer inputs of the other 15 data columns and 60 um of wire
+Cw_nclamp nclamp 0 28f
+* PCH_N, precharge gates of the other 15 data columns and 60 um of wire
+Cw_pch pch_n 0 33f
 * WLEN, 16 row decoder NAND3 inputs and the wire to the timing block
 Cw_wlen wlen 0 30f
-* calibrator input and its wire
+* calibrator input, the column's output latch input, and their wires
 Cw_rq rq 0 3f
+Cw_q q 0 3f
 
 .ic v(xrep.q15)={vdd} v(xrep.qb15)=0
++ v(xcol.xc0.q)={vdd} v(xcol.xc0.qb)=0
++ v(xcol.xc1.q)={vdd} v(xcol.xc1.qb)=0
++ v(xcol.xc2.q)={vdd} v(xcol.xc2.qb)=0
++ v(xcol.xc3.q)={vdd} v(xcol.xc3.qb)=0
++ v(xcol.xc4.q)={vdd} v(xcol.xc4.qb)=0
++ v(xcol.xc5.q)={vdd} v(xcol.xc5.qb)=0
++ v(xcol.xc6.q)={vdd} v(xcol.xc6.qb)=0
++ v(xcol.xc7.q)={vdd} v(xcol.xc7.qb)=0
++ v(xcol.xc8.q)={vdd} v(xcol.xc8.qb)=0
++ v(xcol.xc9.q)={vdd} v(xcol.xc9.qb)=0
++ v(xcol.xc10.q)={vdd} v(xcol.xc10.qb)=0
++ v(xcol.xc11.q)={vdd} v(xcol.xc11.qb)=0
++ v(xcol.xc12.q)={vdd} v(xcol.xc12.qb)=0
++ v(xcol.xc13.q)={vdd} v(xcol.xc13.qb)=0
++ v(xcol.xc14.q)={vdd} v(xcol.xc14.qb)=0
++ v(xcol.xc15.q)={vdd} v(xcol.xc15.qb)=0
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vdd) v(rq) v(xrep.xwd.neg) v(xrep.bl) v(xrep.blb) v(xrep.q15) v(xrep.qb15)
+save v(xcol.xc0.q) v(xcol.xc0.qb)
+save v(xcol.xc1.q) v(xcol.xc1.qb)
+save v(xcol.xc2.q) v(xcol.xc2.qb)
+save v(xcol.xc3.q) v(xcol.xc3.qb)
+save v(xcol.xc4.q) v(xcol.xc4.qb)
+save v(xcol.xc5.q) v(xcol.xc5.qb)
+save v(xcol.xc6.q) v(xcol.xc6.qb)
+save v(xcol.xc7.q) v(xcol.xc7.qb)
+save v(xcol.xc8.q) v(xcol.xc8.qb)
+save v(xcol.xc9.q) v(xcol.xc9.qb)
+save v(xcol.xc10.q) v(xcol.xc10.qb)
+save v(xcol.xc11.q) v(xcol.xc11.qb)
+save v(xcol.xc12.q) v(xcol.xc12.qb)
+save v(xcol.xc13.q) v(xcol.xc13.qb)
+save v(xcol.xc14.q) v(xcol.xc14.qb)
+save v(xcol.xc15.q) v(xcol.xc15.qb)
 set replica_code = 8
+set array_code = 8
 set neg_low_mv = 0
 set neg_droop_mv = 0
 set code7_low_mv = 0
 
-* Codes above the first that writes are skipped, except 7, whose bit-line low
+* Codes above the first that writes are skipped, except 7 for the replica, whose bit-line low
 * is the deepest the calibrator can ever ask for.
 foreach code 0 1 2 3 4 5 6 7
-  if ($replica_code eq 8) or ($code eq 7)
+  if ($replica_code eq 8) or ($array_code eq 8) or ($code eq 7)
     let bit2 = $code ge 4
     let bit1 = ($code - 4*bit2) ge 2
     let bit0 = $code - 4*bit2 - 2*bit1
@@ -66,6 +159,9 @@ foreach code 0 1 2 3 4 5 6 7
     alterparam bit1 = $&bit1
     alterparam bit2 = $&bit2
     reset
+  end
+
+  if ($replica_code eq 8) or ($code eq 7)
     tran 10p 40n
 
     * detector latched low after the first write and high after the second
@@ -96,7 +192,7 @@ foreach code 0 1 2 3 4 5 6 7
     * keep the first code that writes
     let low_mv = 1000*low
     let droop_mv = 1000*droop
-    echo "code $code wrote $&wrote, flips at $&flip1 and $&flip2 s, low $&low_mv mV, droop $&droop_mv mV"
+    echo "code $code replica wrote $&wrote, flips at $&flip1 and $&flip2 s, low $&low_mv mV, droop $&droop_mv mV"
     if (wrote) and ($replica_code eq 8)
       set replica_code = $code
       set neg_low_mv = "$&low_mv"
@@ -111,8 +207,60 @@ foreach code 0 1 2 3 4 5 6 7
     end
     destroy all
   end
+
+  * A cell counts as written when it holds the new state at the end of its pass, 0 at
+  * 348 to 355 ns and 1 at 672 to 680 ns.
+  if $array_code eq 8
+    tran 20p 681n 0 0.5n
+    let outside0 = 10 - 10*(time ge 348n)*(time le 355n)
+    let outside1 = 10 - 10*(time ge 672n)*(time le 680n)
+    let misses = 0
+    let cell = v(xcol.xc0.q) - v(xcol.xc0.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc1.q) - v(xcol.xc1.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc2.q) - v(xcol.xc2.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc3.q) - v(xcol.xc3.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc4.q) - v(xcol.xc4.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc5.q) - v(xcol.xc5.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc6.q) - v(xcol.xc6.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc7.q) - v(xcol.xc7.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc8.q) - v(xcol.xc8.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc9.q) - v(xcol.xc9.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc10.q) - v(xcol.xc10.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc11.q) - v(xcol.xc11.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc12.q) - v(xcol.xc12.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc13.q) - v(xcol.xc13.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc14.q) - v(xcol.xc14.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    let cell = v(xcol.xc15.q) - v(xcol.xc15.qb)
+    let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
+    echo "code $code array column missed $&misses of 32 writes"
+    if misses eq 0
+      set array_code = $code
+    end
+    destroy all
+  end
 end
+
+* codes by which the array column needs more than the replica, 0 when it needs no more
+let excess = $array_code - $replica_code
+let excess = (excess + abs(excess))/2
 echo "replica_code = $replica_code"
+echo "array_code = $array_code"
+echo "array_excess = $&excess"
 echo "neg_low_mv = $neg_low_mv"
 echo "neg_droop_mv = $neg_droop_mv"
 echo "neg_low_code7_mv = $code7_low_mv"
