@@ -20,6 +20,9 @@ XCDEC VDDA VSS cap_cmim w=28u l=28u
 * near 1.7 pF, not the 2.0 pF estimated above, because the 46 fF first cut ramped in 1.62 to 1.68 us.
 XCBKT BUCKET VSS cap_cmim w=5.0u l=5.0u
 
+* bucket held at VDD while the feeder is off, so that a restart's first transfer matches a cold start's
+XMBH BUCKET RAMP_EN VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * feeder switches, S1 filling the bucket while CLK is high and S2 emptying it while CLK is low
 * 1 um settles the bucket in under 1 ns at ss_cold
 XMS1 BUCKET GATE1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
