@@ -176,12 +176,17 @@ trial runs of the core. The status column says what has been built so far and wh
        never acts.
      - Serious
      - Choose the pull-up from the puf and wmargin benches together.
-     - Open.
+     - Pull-up 0.15/0.13 um, the kit's minimum. The replica still writes at code 0 at sf_cold on all
+       16 seeds with it, and so do 0.45/0.13 and 0.60/0.13; at 1.2/0.13 neither the replica nor an array
+       column writes even at code 7 (wmargin, signoff sim, 2026-12-24, schematic). Open: only a pull-up
+       of 0.6 to 1.2 um would make the assist act, far from the near-minimum cell.
    * - R13
      - One replica cell can calibrate below the array's hardest cell.
      - Serious
      - ``wmargin`` prints ``array_code``; several replica cells if it exceeds ``replica_code``.
-     - Open (pending row ``replica_several_cells``).
+     - wmargin writes an array column beside the replica and prints ``array_code`` and
+       ``array_excess``; the project row ``array_write_need`` holds the excess at 0 over 16 seeds at
+       sf_cold and is met, but with both codes at 0 it shows little until the assist acts.
    * - R14
      - SAE fires with the bit-lines about 890 mV apart at tt.
      - Minor
@@ -214,7 +219,10 @@ trial runs of the core. The status column says what has been built so far and wh
      - The feeder ramps VDDA in 1.62 to 1.68 us, not the 2 us of the puf row.
      - Minor
      - Size the bucket for 2.0 us at nominal.
-     - Open.
+     - A 5 x 5 um bucket (38 fF) gives 1.90 to 1.96 us at the five conditions and 1.92 us at nominal
+       (puf bench, tt, seed 2, outside CI, 2026-12-24, schematic); a 4.9 um square is expected to reach
+       2.0 us but has not been run. Array leakage at tt, 85 C is 2.2% of the feeder's charge a cycle, and
+       22% at the 90% point. The bucket is held at VDD while the feeder is off.
 
 Review of the held clear
 ------------------------

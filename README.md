@@ -45,26 +45,27 @@ record, and `signoff/pending` lists every row that is not met yet.
 
 | row | limit | figure | corner, samples | status |
 |---|---|---|---|---|
-| function_typical, function | power-up read, calibration, complement and original written and read back, 1 = pass | at tt after the row-hold fix: met on seed 1, 231 of 256 cells read back on seed 2 (signoff sim in a working copy with the time-out raised, paused every 250 ns to count iterations, 2026-12-23, schematic); before it: met at ss_cold (seed 1), sf_cold (seed 2) and fs_hot (both), tt seed 1 wrote back 243 cells (solver flips, Design failures), five runs stopped between 2.93 and 4.47 us. In CI the 12-minute time-out stops every run | every corner, 2 | pending |
+| function_typical, function | power-up read, calibration, complement and original written and read back, 1 = pass | before the pull-up change (0.15/0.20 um cell): at tt met on seed 1 (2026-12-23) and, with the march at chgtol 1e-15 against solver flips, on seed 2 (256 cells, 178,647 iterations, 2026-12-23); at ss_cold (seed 1), sf_cold (seed 2) and fs_hot (both) met before the row-hold fix, five runs stopped between 2.93 and 4.47 us. All outside CI with the time-out raised, schematic. In CI the 12-minute time-out stops every run | every corner, 2 | pending |
 | calibration | 64 cycles or fewer | 2 cycles, code 1, in every run that reached it (9 of 10) | every corner, 2 | pending |
-| write_readback | 256 cells | at tt 256 (seed 1) and 231 (seed 2) after the row-hold fix; 256 in the four other runs that finished before it | every corner, 2 | pending |
+| write_readback | 256 cells | before the pull-up change: at tt 256 (seed 1) and 256 (seed 2 at chgtol 1e-15; 231 and 247 at the default, solver flips); 256 in the four other runs that finished before the row-hold fix | every corner, 2 | pending |
 | bitline_low | -250 mV or higher | -24.7 to -28.8 mV at code 1 in the runs that finished; the wmargin bench reads -231 mV at code 7 at ff_hot | every corner, 2 | pending |
 | read_access | 4.0 ns or less | 0.50 to 1.02 ns over the five corners, worst at ss_cold, with SAE on its own ramp and a stand-in 3 sigma weak cell on the slowest row (signoff sim, 2026-12-23, schematic); with the planted fault (sense amplifier on swapped bit-lines) 10 ns, the capped value of a wrong read | every corner | met |
 | sense_split (project) | 150 mV or more | 161 mV at sf_cold, 247 mV at ss_cold, 349 to 426 mV elsewhere, bit-line split at SAE in the weak cell's column (same runs) | every corner | met |
 | input_hold (project) | no input taken | 0 of 25 latched inputs take a change 0.5 ns after CLK rise; CLK to CLKC is 182 to 336 ps (hold bench, signoff sim, 2026-12-24, schematic) | ss_cold | met |
-| read_snm | 80 mV or more, worst of 64 | 121 mV (fs_hot) worst of 320 runs (CI, 2026-12-23) | every corner, 64 | met |
-| puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 10.9% flipped at worst (stretch missed), 49.2% ones (CI, 2026-12-23 at 11:41; the puf bench drives the array and header alone); a later CI run the same day stopped the bench at its 30-minute time-out | tt, 2 | pending (run time), stretch missed |
+| read_snm | 80 mV or more, worst of 64 | 189.2 mV at tt worst of 64 with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic); 121 mV (fs_hot) worst of 320 runs with the first-cut 0.15/0.20 (CI, 2026-12-23) | every corner, 64 | met |
+| puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 7.42% flipped at worst (low_hot), 2.73% cold, 50.78% ones, ramp 1.90 to 1.96 us, with the 0.15/0.13 pull-up and the 5 um bucket (tt seed 2, outside CI with the time-out raised, 2026-12-24, schematic); 10.9% with the first cut (CI, 2026-12-23 at 11:41). The bench drives the array and header alone | tt, 2 | pending (run time), stretch missed |
 | standby | 2 uA or less | 0.88 uA (CI, 2026-12-23) | ff_hot | met |
 | supply | 90 uA or less | 85.9 uA at code 3 with SAE on its own ramp (signoff sim, 2026-12-23, schematic); 85.3 uA before it (CI, 2026-12-23 at 20:26) and 100.4 uA before the row-hold latch's node was parted from the write-enable stack. Idle, clock running with no command: 2.73 uA (printed, no row) | tt | met |
-| march_iterations (project) | 80,000 or fewer | 119,678 (seed 1) and 122,915 (seed 2) at tt, about 41,000 of them in the VDDA ramp and about 720 an access (the same working-copy runs, 2026-12-23, schematic) | tt, 2 | pending |
-| replica_write_need (project) | code 5 or less | 0 on all 16 seeds (CI, 2026-12-23) | sf_cold, 16 | met |
+| march_iterations (project) | 80,000 or fewer | 119,678 (seed 1) and 122,398 (seed 2) at tt at the default charge tolerance; 178,647 (seed 2) at chgtol 1e-15, which the march now runs with (outside CI, 2026-12-23, schematic) | tt, 2 | pending |
+| replica_write_need (project) | code 5 or less | 0 on all 16 seeds with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic); the assist never acts (R12, pending write_assist_idle) | sf_cold, 16 | met |
+| array_write_need (project) | 0 codes or fewer | array column beside the replica: 0 on all 16 seeds, both codes 0 (same runs) | sf_cold, 16 | met |
 | warm_restart (project) | no cell changes | 1 cell at ss_cold sample 1 and 1 at ff_hot sample 2, none in the other eight runs (restart bench with the held clear, signoff sim, 2026-12-24, schematic) | every corner, 2 | pending |
 | clear_excess (project) | 300 mV or less | 62.9 to 95.0 mV, worst at ss_cold sample 1 (same runs) | every corner, 2 | met |
 | model_access, logic_bench, logic_reset, flow_* | | not built yet | | pending |
 
 Bench run times, from the same runs on a busy 8-core machine: read 3.6 min at tt, standby 1.7 min, supply 19
 min, restart about 2.4 min a run (about 112,000 iterations at reltol 1e-4), hold about 1.6 min, snm 1.5 s a
-sample, wmargin about 25 s a run. A march run that finishes takes
+sample, wmargin 1.3 to 2.8 min a run with its array column, puf about 35 min a seed. A march run that finishes takes
 about 117,000 to 122,000 Newton iterations and 46 to 48 minutes with ten runs sharing the 8 cores (the
 march runs of 2026-12-23), against the architecture's budget of 80,000 iterations and 8 minutes at tt
 (12 at most).
