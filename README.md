@@ -54,13 +54,13 @@ record, and `signoff/pending` lists every row that is not met yet.
 | input_hold (project) | no input taken | 0 of 25 latched inputs take a change 0.5 ns after CLK rise; CLK to CLKC is 182 to 336 ps (hold bench, signoff sim, 2026-12-24, schematic) | ss_cold | met |
 | read_snm | 80 mV or more, worst of 64 | 189.2 mV at tt worst of 64 with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic); 121 mV (fs_hot) worst of 320 runs with the first-cut 0.15/0.20 (CI, 2026-12-23) | every corner, 64 | met |
 | puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 7.42% flipped at worst (low_hot), 2.73% cold, 50.78% ones, ramp 1.90 to 1.96 us, with the 0.15/0.13 pull-up and the 5 um bucket (tt seed 2, outside CI with the time-out raised, 2026-12-24, schematic); 10.9% with the first cut (CI, 2026-12-23 at 11:41). The bench drives the array and header alone | tt, 2 | pending (run time), stretch missed |
-| standby | 2 uA or less | 0.88 uA (CI, 2026-12-23) | ff_hot | met |
+| standby | 2 uA or less | 0.96 uA with the 0.15/0.13 pull-up and the bucket hold (signoff sim, 2026-12-24, schematic); 0.88 uA before (CI, 2026-12-23) | ff_hot | met |
 | supply | 90 uA or less | 85.9 uA at code 3 with SAE on its own ramp (signoff sim, 2026-12-23, schematic); 85.3 uA before it (CI, 2026-12-23 at 20:26) and 100.4 uA before the row-hold latch's node was parted from the write-enable stack. Idle, clock running with no command: 2.73 uA (printed, no row) | tt | met |
 | march_iterations (project) | 80,000 or fewer | 119,678 (seed 1) and 122,398 (seed 2) at tt at the default charge tolerance; 178,647 (seed 2) at chgtol 1e-15, which the march now runs with (outside CI, 2026-12-23, schematic) | tt, 2 | pending |
 | replica_write_need (project) | code 5 or less | 0 on all 16 seeds with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic); the assist never acts (R12, pending write_assist_idle) | sf_cold, 16 | met |
 | array_write_need (project) | 0 codes or fewer | array column beside the replica: 0 on all 16 seeds, both codes 0 (same runs) | sf_cold, 16 | met |
-| warm_restart (project) | no cell changes | 1 cell at ss_cold sample 1 and 1 at ff_hot sample 2, none in the other eight runs (restart bench with the held clear, signoff sim, 2026-12-24, schematic) | every corner, 2 | pending |
-| clear_excess (project) | 300 mV or less | 62.9 to 95.0 mV, worst at ss_cold sample 1 (same runs) | every corner, 2 | met |
+| warm_restart (project) | no cell changes | 1 cell at ss_cold sample 1, a cell within 0.14 mV of balance, none in the other nine runs (restart bench with the held clear and the ramp bucket held at VDD, signoff sim, 2026-12-24, schematic) | every corner, 2 | pending |
+| clear_excess (project) | 300 mV or less | 62.5 to 94.4 mV, worst at sf_cold sample 1 (same runs) | every corner, 2 | met |
 | model_access, logic_bench, logic_reset, flow_* | | not built yet | | pending |
 
 Bench run times, from the same runs on a busy 8-core machine: read 3.6 min at tt, standby 1.7 min, supply 19
