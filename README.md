@@ -49,10 +49,10 @@ record, and `signoff/pending` lists every row that is not met yet.
 | calibration | 64 cycles or fewer | 2 cycles, code 1, in every run that reached it (9 of 10) | every corner, 2 | pending |
 | write_readback | 256 cells | before the pull-up change: at tt 256 (seed 1) and 256 (seed 2 at chgtol 1e-15; 231 and 247 at the default, solver flips); 256 in the four other runs that finished before the row-hold fix | every corner, 2 | pending |
 | bitline_low | -250 mV or higher | -24.7 to -28.8 mV at code 1 in the runs that finished; the wmargin bench reads -231 mV at code 7 at ff_hot | every corner, 2 | pending |
-| read_access | 4.0 ns or less | 0.50 to 1.02 ns over the five corners, worst at ss_cold, with SAE on its own ramp and a stand-in 3 sigma weak cell on the slowest row (signoff sim, 2026-12-23, schematic); with the planted fault (sense amplifier on swapped bit-lines) 10 ns, the capped value of a wrong read | every corner | met |
-| sense_split (project) | 150 mV or more | 161 mV at sf_cold, 247 mV at ss_cold, 349 to 426 mV elsewhere, bit-line split at SAE in the weak cell's column (same runs) | every corner | met |
+| read_access | 4.0 ns or less | 0.50 to 1.02 ns over the five corners, worst at ss_cold, with SAE on its own ramp and a stand-in 3 sigma weak cell on the slowest row (signoff sim with the 0.15/0.13 pull-up, 2026-12-24, schematic); with the planted fault (sense amplifier on swapped bit-lines) 10 ns, the capped value of a wrong read | every corner | met |
+| sense_split (project) | 150 mV or more | 159.8 mV at sf_cold, 424.8 mV at most elsewhere, bit-line split at SAE in the weak cell's column, with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic) | every corner | met |
 | input_hold (project) | no input taken | 0 of 25 latched inputs take a change 0.5 ns after CLK rise; CLK to CLKC is 182 to 336 ps (hold bench, signoff sim, 2026-12-24, schematic) | ss_cold | met |
-| read_snm | 80 mV or more, worst of 64 | 189.2 mV at tt worst of 64 with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic); 121 mV (fs_hot) worst of 320 runs with the first-cut 0.15/0.20 (CI, 2026-12-23) | every corner, 64 | met |
+| read_snm | 80 mV or more, worst of 64 | 132.3 mV (fs_hot) worst of 320 runs with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic); 121 mV with the first-cut 0.15/0.20 (CI, 2026-12-23) | every corner, 64 | met |
 | puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 7.42% flipped at worst (low_hot), 2.73% cold, 50.78% ones, ramp 1.90 to 1.96 us, with the 0.15/0.13 pull-up and the 5 um bucket (tt seed 2, outside CI with the time-out raised, 2026-12-24, schematic); 10.9% with the first cut (CI, 2026-12-23 at 11:41). The bench drives the array and header alone | tt, 2 | pending (run time), stretch missed |
 | standby | 2 uA or less | 0.96 uA with the 0.15/0.13 pull-up and the bucket hold (signoff sim, 2026-12-24, schematic); 0.88 uA before (CI, 2026-12-23) | ff_hot | met |
 | supply | 90 uA or less | 85.9 uA at code 3 with SAE on its own ramp (signoff sim, 2026-12-23, schematic); 85.3 uA before it (CI, 2026-12-23 at 20:26) and 100.4 uA before the row-hold latch's node was parted from the write-enable stack. Idle, clock running with no command: 2.73 uA (printed, no row) | tt | met |
