@@ -45,10 +45,10 @@ record, and `signoff/pending` lists every row that is not met yet.
 
 | row | limit | figure | corner, samples | status |
 |---|---|---|---|---|
-| function_typical, function | power-up read, calibration, complement and original written and read back, 1 = pass | before the pull-up change (0.15/0.20 um cell): at tt met on seed 1 (2026-12-23) and, with the march at chgtol 1e-15 against solver flips, on seed 2 (256 cells, 178,647 iterations, 2026-12-23); at ss_cold (seed 1), sf_cold (seed 2) and fs_hot (both) met before the row-hold fix, five runs stopped between 2.93 and 4.47 us. All outside CI with the time-out raised, schematic. In CI the 12-minute time-out stops every run | every corner, 2 | pending |
-| calibration | 64 cycles or fewer | 2 cycles, code 1, in every run that reached it (9 of 10) | every corner, 2 | pending |
-| write_readback | 256 cells | before the pull-up change: at tt 256 (seed 1) and 256 (seed 2 at chgtol 1e-15; 231 and 247 at the default, solver flips); 256 in the four other runs that finished before the row-hold fix | every corner, 2 | pending |
-| bitline_low | -250 mV or higher | -24.7 to -28.8 mV at code 1 in the runs that finished; the wmargin bench reads -231 mV at code 7 at ff_hot | every corner, 2 | pending |
+| function_typical, function | power-up read, calibration, complement and original written and read back, 1 = pass | at tt met on both seeds, key read, calibration 2 cycles at code 1, 256 cells both ways (signoff sim in a working copy with a 150-minute time-out, 2026-12-24, schematic, the 0.15/0.20 cell before the pull-up and sense-ramp changes, march at chgtol 1e-15 against solver flips); ss_cold (seed 1), sf_cold (seed 2) and fs_hot (both) met before the row-hold fix. In CI the 12-minute time-out stops every run | every corner, 2 | pending |
+| calibration | 64 cycles or fewer | 2 cycles, code 1, in every run that reached it, tt both seeds in the latest (same runs) | every corner, 2 | pending |
+| write_readback | 256 cells | 256 at tt on both seeds (same runs); 231 and 247 on seed 2 at the default chgtol, solver flips | every corner, 2 | pending |
+| bitline_low | -250 mV or higher | -28.7 mV at code 1 at tt (same runs); the wmargin bench reads -185 to -188 mV at code 7 at sf_cold | every corner, 2 | pending |
 | read_access | 4.0 ns or less | 0.50 to 1.02 ns over the five corners, worst at ss_cold, with SAE on its own ramp and a stand-in 3 sigma weak cell on the slowest row (signoff sim with the 0.15/0.13 pull-up, 2026-12-24, schematic); with the planted fault (sense amplifier on swapped bit-lines) 10 ns, the capped value of a wrong read | every corner | met |
 | sense_split (project) | 150 mV or more | 159.8 mV at sf_cold, 424.8 mV at most elsewhere, bit-line split at SAE in the weak cell's column, with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic) | every corner | met |
 | input_hold (project) | no input taken | 0 of 25 latched inputs take a change 0.5 ns after CLK rise; CLK to CLKC is 182 to 336 ps (hold bench, signoff sim, 2026-12-24, schematic) | ss_cold | met |
@@ -56,7 +56,7 @@ record, and `signoff/pending` lists every row that is not met yet.
 | puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 7.42% flipped at worst (low_hot), 2.73% cold, 50.78% ones, ramp 1.90 to 1.96 us, with the 0.15/0.13 pull-up and the 5 um bucket (tt seed 2, outside CI with the time-out raised, 2026-12-24, schematic); 10.9% with the first cut (CI, 2026-12-23 at 11:41). The bench drives the array and header alone | tt, 2 | pending (run time), stretch missed |
 | standby | 2 uA or less | 0.96 uA with the 0.15/0.13 pull-up and the bucket hold (signoff sim, 2026-12-24, schematic); 0.88 uA before (CI, 2026-12-23) | ff_hot | met |
 | supply | 90 uA or less | 85.9 uA at code 3 with SAE on its own ramp (signoff sim, 2026-12-23, schematic); 85.3 uA before it (CI, 2026-12-23 at 20:26) and 100.4 uA before the row-hold latch's node was parted from the write-enable stack. Idle, clock running with no command: 2.73 uA (printed, no row) | tt | met |
-| march_iterations (project) | 80,000 or fewer | 119,678 (seed 1) and 122,398 (seed 2) at tt at the default charge tolerance; 178,647 (seed 2) at chgtol 1e-15, which the march now runs with (outside CI, 2026-12-23, schematic) | tt, 2 | pending |
+| march_iterations (project) | 80,000 or fewer | 171,340 and 172,934 at tt with chgtol 1e-15 and the stop once the figures are printed (same runs); 119,678 and 122,398 at the default chgtol | tt, 2 | pending |
 | replica_write_need (project) | code 5 or less | 0 on all 16 seeds with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic); the assist never acts (R12, pending write_assist_idle) | sf_cold, 16 | met |
 | array_write_need (project) | 0 codes or fewer | array column beside the replica: 0 on all 16 seeds, both codes 0 (same runs) | sf_cold, 16 | met |
 | warm_restart (project) | no cell changes | 1 cell at ss_cold sample 1, a cell within 0.14 mV of balance, none in the other nine runs (restart bench with the held clear and the ramp bucket held at VDD, signoff sim, 2026-12-24, schematic) | every corner, 2 | pending |
@@ -118,7 +118,7 @@ each configuration in `signoff/`.
 | ramp | 128 | clamp off, the clocked switched-capacitor feeder raises VDDA in about 2 us |
 | main | 4 | main header on |
 | power-up read | 16 | rows 0 to 15 read through the sense amplifiers, each word marked by PUF_VALID |
-| calibration | 16 or fewer | the replica detector is written to the complement of RQ and back at codes 0, 1, 2 and so on; the first code that writes both ways plus one is kept, saturating at 7 |
+| calibration | 64 cycles or fewer | 2 cycles, code 1, in every run that reached it, tt both seeds in the latest (same runs) | every corner, 2 | pending |
 | memory | | READY high; CEN, WEN, A and D pass to the core |
 
 During start-up the controller drives the core itself and ignores CEN and PUF_REQ, so the SoC waits for
