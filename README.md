@@ -65,10 +65,7 @@ record, and `signoff/pending` lists every row that is not met yet.
 
 Bench run times, from the same runs on a busy 8-core machine: read 3.6 min at tt, standby 1.7 min, supply 19
 min, restart about 2.4 min a run (about 112,000 iterations at reltol 1e-4), hold about 1.6 min, snm 1.5 s a
-sample, wmargin 1.3 to 2.8 min a run with its array column, puf about 35 min a seed. A march run that finishes takes
-about 117,000 to 122,000 Newton iterations and 46 to 48 minutes with ten runs sharing the 8 cores (the
-march runs of 2026-12-23), against the architecture's budget of 80,000 iterations and 8 minutes at tt
-(12 at most).
+sample, wmargin 1.3 to 2.8 min a run with its array column, puf about 35 min a seed. A march run that finishes takes about 171,000 to 173,000 Newton iterations at chgtol 1e-15, 72 minutes with ten or more runs sharing the 8 cores (the tt runs of 2026-12-24), against the architecture's budget of 80,000 iterations and 8 minutes at tt (12 at most).
 A whole `.ci/run` on a clean clone took about 57 minutes on 8 cores (the CI run of 2026-12-23 at 20:26):
 50 minutes in the spec check, in which every march run stops at its 12-minute time-out and the puf bench
 stopped at its 30-minute time-out, and 4 minutes for the planted fault.
