@@ -53,9 +53,9 @@ record, and `signoff/pending` lists every row that is not met yet.
 | sense_split (project) | 150 mV or more | 159.8 mV at sf_cold, 424.8 mV at most elsewhere, bit-line split at SAE in the weak cell's column, with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic) | every corner | met |
 | input_hold (project) | no input taken | 0 of 25 latched inputs take a change 0.5 ns after CLK rise; CLK to CLKC is 182 to 336 ps (hold bench, signoff sim, 2026-12-24, schematic) | ss_cold | met |
 | read_snm | 80 mV or more, worst of 64 | 132.3 mV (fs_hot) worst of 320 runs with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic); 121 mV with the first-cut 0.15/0.20 (CI, 2026-12-23) | every corner, 64 | met |
-| puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 7.42% flipped at worst (low_hot), 2.73% cold, 50.78% ones, ramp 1.90 to 1.96 us, with the 0.15/0.13 pull-up and the 5 um bucket (tt seed 2, outside CI with the time-out raised, 2026-12-24, schematic); 10.9% with the first cut (CI, 2026-12-23 at 11:41). The bench drives the array and header alone | tt, 2 | pending (run time), stretch missed |
-| standby | 2 uA or less | 0.96 uA with the 0.15/0.13 pull-up and the bucket hold (signoff sim, 2026-12-24, schematic); 0.88 uA before (CI, 2026-12-23) | ff_hot | met |
-| supply | 90 uA or less | 85.9 uA at code 3 with SAE on its own ramp (signoff sim, 2026-12-23, schematic); 85.3 uA before it (CI, 2026-12-23 at 20:26) and 100.4 uA before the row-hold latch's node was parted from the write-enable stack. Idle, clock running with no command: 2.73 uA (printed, no row) | tt | met |
+| puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | sample 1: 7.42% flipped at worst (low_hot), 2.34% cold, 50.0% ones, ramp 1.90 to 1.96 us; sample 2 stopped at 624 ns into its high_cold transient (CI, 2026-12-24 at 01:14, schematic, 0.15/0.13 pull-up and 5 um bucket); 10.9% with the first cut (CI, 2026-12-23 at 11:41). The bench drives the array and header alone | tt, 2 | pending (sample 2 stops), stretch missed |
+| standby | 2 uA or less | 0.96 uA with the 0.15/0.13 pull-up and the bucket hold (CI, 2026-12-24 at 01:14, schematic); 0.88 uA before (CI, 2026-12-23) | ff_hot | met |
+| supply | 90 uA or less | 86.2 uA at code 3 (CI, 2026-12-24 at 01:14, schematic), with SAE on its own ramp and the 0.15/0.13 pull-up; 85.3 uA before them (CI, 2026-12-23 at 20:26) and 100.4 uA before the row-hold latch's node was parted from the write-enable stack. Idle, clock running with no command: 2.73 uA (printed, no row) | tt | met |
 | march_iterations (project) | 80,000 or fewer | 171,340 and 172,934 at tt with chgtol 1e-15 and the stop once the figures are printed (same runs); 119,678 and 122,398 at the default chgtol | tt, 2 | pending |
 | replica_write_need (project) | code 5 or less | 0 on all 16 seeds with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic); the assist never acts (R12, pending write_assist_idle) | sf_cold, 16 | met |
 | array_write_need (project) | 0 codes or fewer | array column beside the replica: 0 on all 16 seeds, both codes 0 (same runs) | sf_cold, 16 | met |
@@ -66,9 +66,7 @@ record, and `signoff/pending` lists every row that is not met yet.
 Bench run times, from the same runs on a busy 8-core machine: read 3.6 min at tt, standby 1.7 min, supply 19
 min, restart about 2.4 min a run (about 112,000 iterations at reltol 1e-4), hold about 1.6 min, snm 1.5 s a
 sample, wmargin 1.3 to 2.8 min a run with its array column, puf about 35 min a seed. A march run that finishes takes about 171,000 to 173,000 Newton iterations at chgtol 1e-15, 72 minutes with ten or more runs sharing the 8 cores (the tt runs of 2026-12-24), against the architecture's budget of 80,000 iterations and 8 minutes at tt (12 at most).
-A whole `.ci/run` on a clean clone took about 57 minutes on 8 cores (the CI run of 2026-12-23 at 20:26):
-50 minutes in the spec check, in which every march run stops at its 12-minute time-out and the puf bench
-stopped at its 30-minute time-out, and 4 minutes for the planted fault.
+A whole `.ci/run` on a clean clone took about 56 minutes on 8 cores (the CI run of 2026-12-24 at 01:14): 51 minutes in the spec check, in which every march run stops at its 12-minute time-out, and 3.6 minutes for the planted fault.
 
 ## Running it
 
