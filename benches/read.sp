@@ -86,6 +86,7 @@ alter @n.xcore.xarr.xcol15.xc15.xmn4.nsg13_lv_nmos[delvto] = 0.0605
 
 save v(xcore.sae) v(xcore.xarr.xcol15.bl) v(xcore.xarr.xcol15.blb) v(xcore.wl14) v(xcore.wl15) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 tran 0.5n 385n
+rusage all
 
 * every bit must reach row 15's value (5555) from row 14's (AAAA); a bit that never does counts as the
 * whole 10 ns high phase, which is what a wrong read costs the SoC

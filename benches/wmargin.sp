@@ -32,7 +32,7 @@ Rrwe rwe_src rwe 300
 Rrdata rdata_src rdata 300
 Rrwl rwl_src rwl 300
 
-XREP 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl rwe 0 rdata bst nclamp code0 code1 code2 pch_n wlen rq vdd vdda 0 replica_column
+XREP 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl rwe 0 rdata rhold_n clamp plate0 plate1 plate2 pch_n wlen rq vdd vdda 0 replica_column
 
 * array column, every row written 0 from 41 ns and 1 from 361 ns
 Vwe we_src 0 PULSE(0 {vdd} 41.2n 80p 80p 4.32n 20n)
@@ -72,7 +72,10 @@ Rwl13 wl13_src wl13 300
 Rwl14 wl14_src wl14 300
 Rwl15 wl15_src wl15 300
 
-XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n 0 we 0 bst nclamp code0 code1 code2 din q vdd vdda 0 column
+XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pch_n 0 we 0 hold_n clamp plate0 plate1 plate2 din q vdd vdda 0 column
+
+* shared bank driver
+XBANK we rwe 0 bst nclamp code0 code1 code2 hold_n rhold_n clamp plate0 plate1 plate2 vdd 0 bank_driver
 
 * wordlines, 16 array cells (two 0.20 um access gates each) and 55 um of Metal1
 Cw_rwl rwl 0 20f
@@ -92,10 +95,17 @@ Cw_wl12 wl12 0 20f
 Cw_wl13 wl13 0 20f
 Cw_wl14 wl14 0 20f
 Cw_wl15 wl15 0 20f
-* BST, bank driver gates of the other 15 data columns (about 7 fF each) and 60 um of wire
-Cw_bst bst 0 113f
-* NCLAMP, clamp buffer inputs of the other 15 data columns and 60 um of wire
-Cw_nclamp nclamp 0 28f
+* BST and NCLAMP, the wire to the bank driver
+Cw_bst bst 0 2f
+Cw_nclamp nclamp 0 2f
+* plates, the other 15 banks (15, 30 and 60 units of 6.3 fF) and 45 um of wire
+Cw_plate0 plate0 0 107f
+Cw_plate1 plate1 0 201f
+Cw_plate2 plate2 0 390f
+* clamp gates and hold gates of the other 15 data columns, and 45 um of wire each
+Cw_clamp clamp 0 55f
+Cw_hold hold_n 0 50f
+Cw_rhold rhold_n 0 9f
 * PCH_N, precharge gates of the other 15 data columns and 60 um of wire
 Cw_pch pch_n 0 33f
 * WLEN, 16 row decoder NAND3 inputs and the wire to the timing block
@@ -123,8 +133,10 @@ Cw_q q 0 3f
 + v(xcol.xc15.q)={vdd} v(xcol.xc15.qb)=0
 
 .option method=gear reltol=1e-4
+.csparam top_v={vdd}
 .control
 set num_threads=1
+set top_v = "$&top_v"
 save v(vdd) v(rq) v(xrep.xwd.neg) v(xrep.bl) v(xrep.blb) v(xrep.q15) v(xrep.qb15)
 save v(xcol.xc0.q) v(xcol.xc0.qb)
 save v(xcol.xc1.q) v(xcol.xc1.qb)
@@ -252,6 +264,57 @@ foreach code 0 1 2 3 4 5 6 7
       set array_code = $code
     end
     destroy all
+  end
+end
+
+* Write Vmin of the replica at codes 0 and 7, the lowest supply on a 20 mV grid from the corner's
+* own down to 0.50 V at which it writes both ways. Bisection takes the write as monotonic in
+* the supply, and the corner's supply is tried first.
+foreach code 0 7
+  let bit2 = $code ge 4
+  let bit1 = ($code - 4*bit2) ge 2
+  let bit0 = $code - 4*bit2 - 2*bit1
+  alterparam bit0 = $&bit0
+  alterparam bit1 = $&bit1
+  alterparam bit2 = $&bit2
+  let high_bad = floor(($top_v - 0.5)/0.02 + 0.5) + 1
+  set low_ok = -1
+  set high_bad = $&high_bad
+  set step = 0
+  while $step lt $high_bad
+    let volts = $top_v - 0.02*$step
+    alterparam vdd = $&volts
+    reset
+    tran 10p 40n
+    let half = vecmax(v(vdd))/2
+    let rq_first = vecmax(v(rq)*(time ge 8n)*(time le 10n))
+    let rq_second = vecmin(v(rq) + 10*(time lt 28n) + 10*(time gt 30n))
+    let wrote = (rq_first lt half) and (rq_second gt half)
+    echo "code $code at $&volts V replica wrote $&wrote"
+    if wrote
+      set low_ok = $step
+    else
+      set high_bad = $step
+    end
+    destroy all
+    if $low_ok lt 0
+      break
+    end
+    let next = floor(($low_ok + $high_bad)/2)
+    set step = $&next
+    if $step eq $low_ok
+      break
+    end
+  end
+  if $low_ok ge 0
+    let vmin = $top_v - 0.02*$low_ok
+    if $code eq 0
+      echo "vmin_code0_v = $&vmin"
+    else
+      echo "vmin_code7_v = $&vmin"
+    end
+  else
+    echo "code $code replica does not write at the corner's supply"
   end
 end
 

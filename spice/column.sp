@@ -1,5 +1,5 @@
 * one data column: 16 cells, precharge, boosted write driver, sense amplifier
-.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SAE WE CLR BST NCLAMP CODE0 CODE1 CODE2 DIN Q VDD VDDA VSS
+.subckt column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SAE WE CLR HOLD_N CLAMP PLATE0 PLATE1 PLATE2 DIN Q VDD VDDA VSS
 
 * cells, row 0 nearest the periphery
 XC0 BL BLB WL0 VDDA VSS bitcell
@@ -24,6 +24,6 @@ Cw_bl BL VSS 12f
 Cw_blb BLB VSS 12f
 
 XPRE BL BLB PCH_N VDD precharge
-XWD BL BLB DIN WE CLR BST NCLAMP CODE0 CODE1 CODE2 VDD VSS write_driver
+XWD BL BLB DIN WE CLR HOLD_N CLAMP PLATE0 PLATE1 PLATE2 VDD VSS write_driver
 XSA BL BLB SAE Q VDD VSS sense_amp
 .ends column

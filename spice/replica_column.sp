@@ -1,5 +1,5 @@
 * replica column with write-completion detector
-.subckt replica_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWE CLR RDATA BST NCLAMP CODE0 CODE1 CODE2 PCH_N WLEN RQ VDD VDDA VSS
+.subckt replica_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 RWE CLR RDATA HOLD_N CLAMP PLATE0 PLATE1 PLATE2 PCH_N WLEN RQ VDD VDDA VSS
 
 * replica cells, row 15 at the far end is the detector
 XR0 BL BLB WL0 VDDA VSS Q0 QB0 bitcell_replica
@@ -24,10 +24,12 @@ Cw_bl BL VSS 12f
 Cw_blb BLB VSS 12f
 
 XPRE BL BLB PCH_N VDD precharge
-XWD BL BLB RDATA RWE CLR BST NCLAMP CODE0 CODE1 CODE2 VDD VSS write_driver
+XWD BL BLB RDATA RWE CLR HOLD_N CLAMP PLATE0 PLATE1 PLATE2 VDD VSS write_driver
 
-* sense amplifier held off, it only matches the bit-line load
-XSA BL BLB VSS SENSE_Q VDD VSS sense_amp
+* A sense amplifier's input pair alone, for the bit-line load. Its drains sit at VDD as in a
+* data column's idle amplifier.
+XMS1 VDD BL VDD VSS sg13_lv_nmos w=2.0u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMS2 VDD BLB VDD VSS sg13_lv_nmos w=2.0u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * matched minimum inverters on both storage nodes
 XMP1 NQ Q15 VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -76,9 +76,10 @@ Cw_clkc CLKC VSS 30f
 Cw_pch PCH_N VSS 9f
 Cw_sae SAE VSS 9f
 Cw_we WE VSS 9f
-Cw_bst BST VSS 9f
-Cw_ncl NCLAMP VSS 9f
 Cw_blh BLH VSS 9f
+* BST and NCLAMP go only to the shared bank driver beside the timing block, about 10 um each
+Cw_bst BST VSS 2f
+Cw_ncl NCLAMP VSS 2f
 
 XARR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SAE WE BLH RWE RDATA_L BST NCLAMP CODE0 CODE1 CODE2 WLEN DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 RQ VDD VDDA VSS array
 XHDR CLK RAMP_EN HDR_N VCLAMP VDDA VDD VSS array_header
