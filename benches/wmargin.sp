@@ -104,7 +104,7 @@ Cw_plate1 plate1 0 201f
 Cw_plate2 plate2 0 390f
 * clamp gates and hold gates of the other 15 data columns, and 45 um of wire each
 Cw_clamp clamp 0 55f
-Cw_hold hold_n 0 50f
+Cw_hold hold_n 0 40f
 Cw_rhold rhold_n 0 9f
 * PCH_N, precharge gates of the other 15 data columns and 60 um of wire
 Cw_pch pch_n 0 33f

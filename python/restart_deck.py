@@ -227,7 +227,7 @@ def deck():
         "Cw_plate2 plate2 0 415f",
         "* clamp and hold gates of the other 15 columns and the replica, 45 um of wire each",
         "Cw_clamp clamp 0 60f",
-        "Cw_hold hold_n 0 50f",
+        "Cw_hold hold_n 0 40f",
         "Cw_rhold rhold_n 0 2f",
         "* output pin and its wire",
         "Cw_q q 0 3f",

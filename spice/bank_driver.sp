@@ -31,7 +31,7 @@ XMN8 CLAMP NCLAMP_N VSS VSS sg13_lv_nmos w=5.0u l=0.13u as=1.70p ad=1.70p ps=10.
 * CLR also holds WE up, and both bit-lines must then stay low.
 XMP9 CLR_N CLR VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMN9 CLR_N CLR VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* 32 hold gates of 1.2 um and 45 um of wire
+* 32 hold gates of 0.9 um and 45 um of wire
 XMP10 HOLD_N WE VDD VDD sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMP11 HOLD_N CLR_N VDD VDD sg13_lv_pmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMN10 HOLD_N WE H1 VSS sg13_lv_nmos w=3.0u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u

@@ -167,7 +167,7 @@ XMN33 WE_N CLK H1 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u 
 XMN34 H1 PCH_N H2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN35 H2 WR VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN36 WE_N CLRH VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* WE driver, 32 pull-down gates of 1.2 um in 16 write drivers and the hold enable
+* WE driver, 32 pull-down gates of 0.9 um in 16 write drivers and the hold enable
 XMP37 WE WE_N VDD VDD sg13_lv_pmos w=2.5u l=0.16u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMN37 WE WE_N VSS VSS sg13_lv_nmos w=1.0u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
