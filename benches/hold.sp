@@ -6,7 +6,7 @@
 .include benches/cells_ic.inc
 
 * hold stated at the pins, from CLK rise (50%) to the input's change (50%)
-.param hold=0.5n
+.param hold=0.1n
 
 Vdd vdd 0 {vdd}
 Vclk clk_src 0 PULSE(0 {vdd} 40n 100p 100p 9.9n 20n)

@@ -1,5 +1,5 @@
 * core clock gate, CLK passed to CLKC only in cycles with a command
-.subckt clock_gate CLK RD WR CLR RWR CLKC VDD VSS
+.subckt clock_gate CLK RD WR CLR RWR CLKC CLKC_N VDD VSS
 
 * any command, NOR4
 * The commands settle early in the low phase, so the series PMOS stay small for the pin load.
@@ -31,12 +31,13 @@ XMN10 ENABLE CLK N9 VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98
 XMN9 N9 ENABLE_N VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * gate, CLK next to the output because it arrives last
-XMP11 CLKC_N CLK VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMP12 CLKC_N ENABLE VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMN11 CLKC_N CLK N11 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMN12 N11 ENABLE VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Its output is also the latches' clock complement, about 20 fF of gates and spine, hence 1.2 um.
+XMP11 CLKC_N CLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMP12 CLKC_N ENABLE VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMN11 CLKC_N CLK N11 VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMN12 N11 ENABLE VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
-* driver, 25 latches, the timing block and 150 um of spine, about 90 fF
+* driver, 25 latches, the timing block and 150 um of spine, about 45 fF
 * The PMOS is 0.16 um long because it is off through standby.
 XMP13 CLKC CLKC_N VDD VDD sg13_lv_pmos w=5.0u l=0.16u as=1.70p ad=1.70p ps=10.68u pd=10.68u
 XMN13 CLKC CLKC_N VSS VSS sg13_lv_nmos w=2.0u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -1,23 +1,22 @@
 * input latch, transparent while CLK is low
-.subckt input_latch D Q CLK VDD VSS
-
-* local clock complement
-XMP1 CLK_N CLK VDD VDD sg13_lv_pmos w=0.30u l=0.20u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMN1 CLK_N CLK VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.subckt input_latch D Q CLK CLK_N VDD VSS
 
 * input clocked inverter, on while CLK is low
-XMP2 P2 D VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP3 X CLK P2 VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMN3 X CLK_N N2 VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMN2 N2 D VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The shared CLK_N falls one stage ahead of CLK, so the pull-down closes first. The 0.20 um
+* pull-down and the fight with the keeper delay a new input by about the gate's own delay, which
+* puts the hold at the pins at 0.1 ns or less at every corner.
+XMP1 P1 D VDD VDD sg13_lv_pmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
+XMP2 X CLK P1 VDD sg13_lv_pmos w=0.35u l=0.13u as=0.119p ad=0.119p ps=1.38u pd=1.38u
+XMN2 X CLK_N N1 VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMN1 N1 D VSS VSS sg13_lv_nmos w=0.15u l=0.20u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * output inverter
-XMP4 Q X VDD VDD sg13_lv_pmos w=0.60u l=0.20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMN4 Q X VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMP3 Q X VDD VDD sg13_lv_pmos w=0.60u l=0.20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN3 Q X VSS VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
-* keeper, on while CLK is high
-XMP5 P5 Q VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP6 X CLK_N P5 VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMN6 X CLK N5 VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMN5 N5 Q VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* keeper, always on
+* Long and weak so that the input stage overrides it at every corner. It only has to beat
+* leakage through the high phase.
+XMP4 X Q VDD VDD sg13_lv_pmos w=0.15u l=1.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMN4 X Q VSS VSS sg13_lv_nmos w=0.15u l=3.0u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 .ends input_latch

@@ -35,42 +35,45 @@ Cw_hdr_n HDR_N VSS 5f
 Cw_vclamp VCLAMP VSS 5f
 
 * core clock, only in cycles with a command
-XCG CLK RD WR CLR RWR CLKC VDD VSS clock_gate
+XCG CLK RD WR CLR RWR CLKC CLKC_N VDD VSS clock_gate
 * CLK pin, about 20 um of wire to the clock gate and the header's feeder
 Cw_clk CLK VSS 4f
 
 * input latches, closed from CLKC rise
-XLA0 A0 AL0 CLKC VDD VSS input_latch
-XLA1 A1 AL1 CLKC VDD VSS input_latch
-XLA2 A2 AL2 CLKC VDD VSS input_latch
-XLA3 A3 AL3 CLKC VDD VSS input_latch
-XLD0 DIN0 DL0 CLKC VDD VSS input_latch
-XLD1 DIN1 DL1 CLKC VDD VSS input_latch
-XLD2 DIN2 DL2 CLKC VDD VSS input_latch
-XLD3 DIN3 DL3 CLKC VDD VSS input_latch
-XLD4 DIN4 DL4 CLKC VDD VSS input_latch
-XLD5 DIN5 DL5 CLKC VDD VSS input_latch
-XLD6 DIN6 DL6 CLKC VDD VSS input_latch
-XLD7 DIN7 DL7 CLKC VDD VSS input_latch
-XLD8 DIN8 DL8 CLKC VDD VSS input_latch
-XLD9 DIN9 DL9 CLKC VDD VSS input_latch
-XLD10 DIN10 DL10 CLKC VDD VSS input_latch
-XLD11 DIN11 DL11 CLKC VDD VSS input_latch
-XLD12 DIN12 DL12 CLKC VDD VSS input_latch
-XLD13 DIN13 DL13 CLKC VDD VSS input_latch
-XLD14 DIN14 DL14 CLKC VDD VSS input_latch
-XLD15 DIN15 DL15 CLKC VDD VSS input_latch
-XLRD RD RD_L CLKC VDD VSS input_latch
-XLWR WR WR_L CLKC VDD VSS input_latch
-XLCLR CLR CLR_L CLKC VDD VSS input_latch
-XLRWR RWR RWR_L CLKC VDD VSS input_latch
-XLRDATA RDATA RDATA_L CLKC VDD VSS input_latch
+XLA0 A0 AL0 CLKC CLKC_N VDD VSS input_latch
+XLA1 A1 AL1 CLKC CLKC_N VDD VSS input_latch
+XLA2 A2 AL2 CLKC CLKC_N VDD VSS input_latch
+XLA3 A3 AL3 CLKC CLKC_N VDD VSS input_latch
+XLD0 DIN0 DL0 CLKC CLKC_N VDD VSS input_latch
+XLD1 DIN1 DL1 CLKC CLKC_N VDD VSS input_latch
+XLD2 DIN2 DL2 CLKC CLKC_N VDD VSS input_latch
+XLD3 DIN3 DL3 CLKC CLKC_N VDD VSS input_latch
+XLD4 DIN4 DL4 CLKC CLKC_N VDD VSS input_latch
+XLD5 DIN5 DL5 CLKC CLKC_N VDD VSS input_latch
+XLD6 DIN6 DL6 CLKC CLKC_N VDD VSS input_latch
+XLD7 DIN7 DL7 CLKC CLKC_N VDD VSS input_latch
+XLD8 DIN8 DL8 CLKC CLKC_N VDD VSS input_latch
+XLD9 DIN9 DL9 CLKC CLKC_N VDD VSS input_latch
+XLD10 DIN10 DL10 CLKC CLKC_N VDD VSS input_latch
+XLD11 DIN11 DL11 CLKC CLKC_N VDD VSS input_latch
+XLD12 DIN12 DL12 CLKC CLKC_N VDD VSS input_latch
+XLD13 DIN13 DL13 CLKC CLKC_N VDD VSS input_latch
+XLD14 DIN14 DL14 CLKC CLKC_N VDD VSS input_latch
+XLD15 DIN15 DL15 CLKC CLKC_N VDD VSS input_latch
+XLRD RD RD_L CLKC CLKC_N VDD VSS input_latch
+XLWR WR WR_L CLKC CLKC_N VDD VSS input_latch
+XLCLR CLR CLR_L CLKC CLKC_N VDD VSS input_latch
+XLRWR RWR RWR_L CLKC CLKC_N VDD VSS input_latch
+XLRDATA RDATA RDATA_L CLKC CLKC_N VDD VSS input_latch
 
 XTIM CLKC RD_L WR_L RWR_L CLR_L PCH_N WLEN SAE WE RWE BST NCLAMP BLH VDD VSS timing
 XDEC AL0 AL1 AL2 AL3 CLR_L WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder
 
 * core clock spine past 25 latches and the timing block, about 150 um
 Cw_clkc CLKC VSS 30f
+
+* its complement along the 25 latches, about 100 um
+Cw_clkc_n CLKC_N VSS 20f
 
 * control lines run across 17 columns, about 45 um of Metal1 each
 Cw_pch PCH_N VSS 9f
