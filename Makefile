@@ -5,7 +5,7 @@ VVP ?= vvp
 PYTHON ?= python3
 IVFLAGS = -g2012
 
-RTL = rtl/tupnbl_ctrl.sv rtl/tupnbl_cal.sv
+RTL = rtl/tupnbl_ctrl.sv rtl/tupnbl_cal.sv rtl/tupnbl_clock_gate.sv
 LOGIC_TESTS = tests/logic/core_stub.sv tests/logic/tb_ctrl.sv
 
 .PHONY: setup all logic test test-python test-logic march signoff clean
@@ -32,12 +32,12 @@ test-python:
 test-logic: build/logic_tests.vvp
 	$(VVP) -n build/logic_tests.vvp
 
-# Whole macro at tt: response, calibrated code and read-back. The configuration's 12-minute
-# run-time budget is lifted here, because a march run still takes far longer.
+# Whole macro at tt: progress while it runs, then each run's response, calibrated code and
+# read-back. The configuration's 12-minute run-time budget is lifted here, because a march run
+# still takes far longer. Only a failed function fails the job, not a missed budget row.
 march: logic
 	sed 's/^minutes = 12$$/minutes = 300/' signoff/tupnbl.toml > build/march.toml
-	signoff sim build/march.toml march --corner tt
-	@grep -h -E "^response row|^cal_code|^cal_fail|^cells_ok" build/signoff/march.sim.march/spec/march/tt_sample_1/run.log
+	$(PYTHON) python/march_run.py build/march.toml
 
 signoff: all
 	signoff run signoff/tupnbl.toml

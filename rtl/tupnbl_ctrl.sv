@@ -2,7 +2,8 @@
 // once READY is high, it clears every row at once with the array supply cut,
 // ramps the array supply, turns on the main header, reads the 16 power-up words
 // and runs the boost calibrator, driving the core itself and launching on CLK
-// fall. Once READY is high the SoC's CEN, WEN, A and D pass straight through.
+// fall. Once READY is high the SoC's CEN, WEN, A and D pass straight through,
+// and the flops' clock stops until the next PUF_REQ.
 
 module tupnbl_ctrl (
     input  logic        CLK,
@@ -48,19 +49,28 @@ module tupnbl_ctrl (
     logic       active;
     logic       cal_rdata;
     logic       cal_finish;
+    logic       gated_clk;
+
+    // Clock gate. The clock runs through start-up, while the synchronised reset
+    // is low and on a PUF_REQ, so in memory mode the flops draw only leakage.
+    // The reset synchroniser holds rst_n low until two edges after RST_N rises,
+    // which keeps the clock on for its own release.
+    assign active = (phase != MEMORY) || PUF_REQ || !rst_n;
+
+    tupnbl_clock_gate clock_gate (
+        .CLK    (CLK),
+        .ENABLE (active),
+        .GCLK   (gated_clk)
+    );
 
     // reset, asserted at once and released on a falling edge
-    always_ff @(negedge CLK or negedge RST_N) begin
+    always_ff @(negedge gated_clk or negedge RST_N) begin
         if (!RST_N)
             reset_sync <= 2'b00;
         else
             reset_sync <= {reset_sync[0], 1'b1};
     end
     assign rst_n = reset_sync[1];
-
-    // Every flop is enabled only during start-up or on a PUF_REQ, which stands
-    // in for a clock gate in memory mode.
-    assign active = (phase != MEMORY) || PUF_REQ;
 
     // phase lengths
     always_comb begin
@@ -88,7 +98,7 @@ module tupnbl_ctrl (
     // Sequencer. The first clear access runs with the clamp still off, so the
     // cells drain VDDA into the grounded bit-lines before the clamp takes the
     // rest; reset and a PUF_REQ both enter that state.
-    always_ff @(negedge CLK or negedge rst_n) begin
+    always_ff @(negedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             phase     <= CLEAR;
             count     <= 7'd0;
@@ -97,7 +107,7 @@ module tupnbl_ctrl (
             HDR_N     <= 1'b1;
             VCLAMP    <= 1'b0;
             RAMP_EN   <= 1'b0;
-        end else if (active) begin
+        end else begin
             phase     <= phase_next;
             count     <= (phase_next != phase || phase >= CAL) ? 7'd0 : count + 7'd1;
             READY     <= (phase_next == MEMORY);
@@ -109,7 +119,7 @@ module tupnbl_ctrl (
     end
 
     tupnbl_cal calibrator (
-        .CLK    (CLK),
+        .CLK    (gated_clk),
         .RST_N  (rst_n),
         .CLEAR  (phase < CAL),
         .START  (phase == READ && last),

@@ -155,6 +155,20 @@ module tb_ctrl;
         end
     end
 
+    // controller's gated clock against CLK
+    int gated_edges = 0;
+    int gated_falls = 0;
+    int clk_falls = 0;
+
+    always @(dut.gated_clk)
+        gated_edges++;
+
+    always @(negedge dut.gated_clk)
+        gated_falls++;
+
+    always @(negedge CLK)
+        clk_falls++;
+
     function automatic logic [15:0] expected_word(input logic [15:0] s, input int row);
         return core.powerup_word(s, row);
     endfunction
@@ -321,6 +335,7 @@ module tb_ctrl;
     initial begin
         logic [15:0] word;
         int writes_before;
+        int edges_before, gated_before, clk_before;
         logic [2:0] phase_held;
         logic [6:0] count_held;
         bit ok;
@@ -367,6 +382,11 @@ module tb_ctrl;
         phase_held = dut.phase;
         count_held = dut.count;
         writes_before = core.writes;
+        edges_before = gated_edges;
+        repeat (20) @(posedge CLK);
+        check(gated_edges == edges_before,
+              $sformatf("memory: controller clock still while idle (%0d edges)", gated_edges - edges_before));
+        edges_before = gated_edges;
         for (int row = 0; row < 16; row++)
             soc_write(row[3:0], 16'h1111 * row[3:0] ^ 16'h8001);
         check(core.writes == writes_before + 16, "memory: 16 SoC writes reach the core");
@@ -377,6 +397,9 @@ module tb_ctrl;
         end
         check(ok, "memory: 16 SoC reads return the written words");
         check(memory_code_mismatch == 0, "memory: CODE follows CAL_CODE");
+        check(gated_edges == edges_before,
+              $sformatf("memory: controller clock still through 32 SoC accesses (%0d edges)",
+                        gated_edges - edges_before));
         check(dut.phase == phase_held && dut.count == count_held && READY === 1'b1,
               "memory: controller state held");
         @(negedge CLK);
@@ -407,8 +430,12 @@ module tb_ctrl;
         reset_code = 4'd5;
         @(negedge CLK);
         #1 PUF_REQ = 1'b1;
+        gated_before = gated_falls;
+        clk_before = clk_falls;
         @(negedge CLK);
         #1;
+        check(gated_falls == gated_before + 1 && clk_falls == clk_before + 1,
+              "rerun: PUF_REQ restarts the controller clock on the next CLK fall");
         check(READY === 1'b0 && VCLAMP === 1'b0 && HDR_N === 1'b1 && CLR === 1'b1,
               "rerun: PUF_REQ drops READY and clears with the clamp still off");
         PUF_REQ = 1'b0;
@@ -418,7 +445,13 @@ module tb_ctrl;
             @(posedge CLK);
         repeat (2) @(posedge CLK);
         recording = 0;
+        check(clk_falls - clk_before > 150 && gated_falls - gated_before == clk_falls - clk_before - 2,
+              $sformatf("rerun: controller clock follows CLK until READY (%0d of %0d falls)",
+                        gated_falls - gated_before, clk_falls - clk_before));
         check_sequence("rerun", 16'h0003, cal_cycles);
+        edges_before = gated_edges;
+        repeat (20) @(posedge CLK);
+        check(gated_edges == edges_before, "rerun: controller clock stops again after READY");
         check(CAL_CODE === 3'd6 && CAL_FAIL === 1'b0, "rerun: calibration starts again from code 0");
 
         // reset in the middle of the ramp
