@@ -105,6 +105,9 @@ module soc_driver (
                 flipped[step - 1] = Q;
             else if (step > 0)
                 restored[step - 1] = Q;
+            if (step > 0)
+                $display("progress %0.1f ns: row %0d read back as %h (%0s)", $realtime, step - 1, Q,
+                         complement ? "complement" : "response");
         end
     endtask
 
@@ -120,8 +123,10 @@ module soc_driver (
 
         for (waited = 0; waited < STARTUP_LIMIT && !RST_N; waited++)
             @(posedge CLK);
+        $display("progress %0.1f ns: reset released", $realtime);
         for (waited = 0; waited < STARTUP_LIMIT && words < 16; waited++)
             @(posedge CLK);
+        $display("progress %0.1f ns: power-up read done, %0d of 16 words", $realtime, words);
         for (int row = 0; row < 16; row++)
             $display("response row %0d: %h", row, response[row]);
 
@@ -129,14 +134,18 @@ module soc_driver (
             @(posedge CLK);
         ready_seen = READY;
         cal_cycles = ready_seen ? cycle - last_word_cycle : CAL_LIMIT;
+        $display("progress %0.1f ns: calibration %0s at code %0d", $realtime,
+                 ready_seen ? "done" : "not done", CAL_CODE);
         $display("cal_cycles = %0d", cal_cycles);
         $display("cal_code = %0d", CAL_CODE);
         $display("cal_fail = %0d", CAL_FAIL);
 
         if (ready_seen && words == 16) begin
             write_rows(1);
+            $display("progress %0.1f ns: complement written", $realtime);
             read_rows(1);
             write_rows(0);
+            $display("progress %0.1f ns: response written back", $realtime);
             read_rows(0);
             // each row as read back, complement then original, so that a miss can be placed
             for (int row = 0; row < 16; row++) begin
