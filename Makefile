@@ -33,10 +33,10 @@ test-logic: build/logic_tests.vvp
 	$(VVP) -n build/logic_tests.vvp
 
 # Whole macro at tt: progress while it runs, then each run's response, calibrated code and
-# read-back. The configuration's 12-minute run-time budget is lifted here, because a march run
-# still takes far longer. Only a failed function fails the job, not a missed budget row.
+# read-back. The configuration's march time-out, set to hold CI to its time, is lifted here
+# because a run takes longer. Only a failed function fails the job, not a missed budget row.
 march: logic
-	sed 's/^minutes = 12$$/minutes = 300/' signoff/tupnbl.toml > build/march.toml
+	sed '/^name = "march"$$/,/^minutes/ s/^minutes = .*/minutes = 300/' signoff/tupnbl.toml > build/march.toml
 	$(PYTHON) python/march_run.py build/march.toml
 
 signoff: all

@@ -306,6 +306,85 @@ so it never fights the drivers. The wordlines fall with the latched CLR, because
 once. Clear accesses are neither writes nor replica writes, so the boost never fires in the clear. The
 column and the replica column keep the pin name CLR, and the net that drives it in the core is BLH.
 
+Findings of the review of the third landing
+-------------------------------------------
+
+The third landing was reviewed against the specification and the plan, and the plan was changed with
+these findings: the assist is margin, the boost is checked code by code, the bank drivers are shared, the
+controller's clock is gated and the hold at the pins is 0.1 ns. The status column says what has been
+built and whether its test passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R19
+     - CI cannot carry the march as built. A march that finishes costs about 171,000 Newton iterations
+       at tt, 72 minutes with ten runs sharing 8 cores, and ten marches, ten puf conditions and supply
+       need over 800 CPU-minutes against the 8 x 100 that CI has.
+     - Serious
+     - Spend CPU only where it is measured: puf at reltol 1e-3 once its bits are shown equal to the
+       1e-4 run, supply over fewer cycles, a periphery of 1,300 devices or fewer, a march time-out from
+       its measured run.
+     - {R19}
+   * - R20
+     - No near-minimum cell needs the boost in this kit. Pull-ups from 0.15/0.13 to 0.60/0.13, and
+       accesses weakened by length to 0.15/0.35 (replica 0.15/0.50), all write at code 0 at sf_cold,
+       and a wider pull-up takes threshold mismatch out of the power-up race.
+     - Serious
+     - Keep the 0.15/0.13 pull-up, which is best for the key. At 1.08 to 1.32 V the cell writes without
+       boost at every corner and calibration ends at code 1, so the boost is margin for the hardest
+       cell, for aging and for lower supplies. wmargin prints the replica's write Vmin at code 0 and
+       at code 7.
+     - {R20}
+   * - R21
+     - No row checks the boost itself. With the calibrated code always 1, bit-line low reads about
+       -29 mV and never sees codes 2 to 7, so a swapped code bit, a missing bank unit or a code 7 below
+       -250 mV would pass.
+     - Serious
+     - A short bench kicks NEG at all eight codes; project rows hold each step between 15 and 45 mV and
+       code 7 at -250 mV or higher at every corner; a planted CODE1/CODE2 swap must fail the step row.
+     - {R21}
+   * - R22
+     - The controller's 24 flip-flops toggle at 50 MHz behind their enables in memory mode, about 6 to
+       10 uA at tt beside a core that reads 86.2 uA against 90 uA.
+     - Serious
+     - A latch-based clock gate (the kit's sg13g2_lgcp_1 in the flow), enabled during start-up, on
+       reset and on PUF_REQ.
+     - {R22}
+   * - R23
+     - PUF drift is highest hot: 7.42% (low_hot) and 6.64% (high_hot) flipped against 2.34% cold on
+       sample 1, against the 6% stretch. Holding the bit-lines at 0 V through the ramp instead of
+       precharged made it worse (9.77% at low_hot).
+     - Minor
+     - None yet; the precharged bit-lines stay.
+     - {R23}
+   * - R24
+     - The supply bench's idle window kept A and D toggling, so the 2.73 uA idle figure counted the
+       SoC's bus.
+     - Minor
+     - Take the idle figure with the bus quiet.
+     - {R24}
+   * - R25
+     - The hold at the pins is 0.5 ns, so an SoC flip-flop launching at CLK rise with about 0.3 ns
+       clock-to-Q breaks it.
+     - Minor
+     - Delay the inputs to the latches by about the clock gate's delay, so the hold at the pins is
+       0.1 ns or less at ss_cold.
+     - {R25}
+   * - R26
+     - The sense ramp has no mismatch in the read bench: sense_split reads 159.8 mV at sf_cold, and a
+       2 sigma fast ramp PMOS (about 12 mV of threshold sigma) fires early enough to leave less than
+       150 mV.
+     - Minor
+     - Time the ramp for about 170 mV at sf_cold.
+     - {R26}
+
 Cases worked that held
 ----------------------
 
