@@ -8,21 +8,25 @@
 Vdd vdd 0 {vdd}
 * SoC side of the pins, kept off the measured supply
 Vsoc soc 0 {vdd}
-Vclk clk_src 0 PULSE(0 {vdd} 300n 100p 100p 9.9n 20n)
+Vclk clk_src 0 PULSE(0 {vdd} 20n 100p 100p 9.9n 20n)
 Rclk clk_src clk 200
 
 * write on even cycles, read the same row on odd ones; the row address counts up every pair
-* 17 pairs, the last read in the cycle from 960 ns; from 980 ns the clock runs with no command, as with CEN
+* 9 pairs, the last read in the cycle from 360 ns; from 380 ns the clock runs with no command, as with CEN
 * high at the macro's pins
-Vwr wr_src 0 PULSE(0 {vdd} 290n 100p 100p 19.9n 40n 17)
-Vrd rd_src 0 PULSE(0 {vdd} 310n 100p 100p 19.9n 40n 17)
-Va0 a0_src 0 PULSE(0 {vdd} 330n 100p 100p 39.9n 80n)
-Va1 a1_src 0 PULSE(0 {vdd} 370n 100p 100p 79.9n 160n)
-Va2 a2_src 0 PULSE(0 {vdd} 450n 100p 100p 159.9n 320n)
-Va3 a3_src 0 PULSE(0 {vdd} 610n 100p 100p 319.9n 640n)
+Vwr wr_src 0 PULSE(0 {vdd} 10n 100p 100p 19.9n 40n 9)
+Vrd rd_src 0 PULSE(0 {vdd} 30n 100p 100p 19.9n 40n 9)
+* The address and data stop with the last command, so the idle window sees no bus traffic. A0 and
+* D on pattern b still step at 370 ns, as they would before a tenth pair, and then hold.
+Va0 a0_src 0 PWL(0 0 50n 0 50.1n {vdd} 90n {vdd} 90.1n 0 130n 0 130.1n {vdd} 170n {vdd} 170.1n 0
++ 210n 0 210.1n {vdd} 250n {vdd} 250.1n 0 290n 0 290.1n {vdd} 330n {vdd} 330.1n 0 370n 0 370.1n {vdd})
+Va1 a1_src 0 PULSE(0 {vdd} 90n 100p 100p 79.9n 160n 2)
+Va2 a2_src 0 PULSE(0 {vdd} 170n 100p 100p 159.9n 320n 1)
+Va3 a3_src 0 PWL(0 0 330n 0 330.1n {vdd})
 * two data patterns that change at every write
-Vpa pat_a 0 PULSE(0 {vdd} 290n 100p 100p 39.9n 80n)
-Vpb pat_b 0 PULSE(0 {vdd} 330n 100p 100p 79.9n 160n)
+Vpa pat_a 0 PULSE(0 {vdd} 10n 100p 100p 39.9n 80n 5)
+Vpb pat_b 0 PWL(0 0 50n 0 50.1n {vdd} 130n {vdd} 130.1n 0 210n 0 210.1n {vdd} 290n {vdd} 290.1n 0
++ 370n 0 370.1n {vdd})
 Rwr wr_src wr 500
 Rrd rd_src rd 500
 Ra0 a0_src a0 500
@@ -82,15 +86,16 @@ Cq15 q15 0 3f
 .control
 set num_threads=1
 save i(vdd)
-tran 1n 1180n
+tran 1n 580n
+rusage all
 
-* 16 write and read pairs, whole cycles only
-meas tran i_avg avg i(vdd) from=340n to=980n
+* 8 write and read pairs after the first, whole cycles only
+meas tran i_avg avg i(vdd) from=60n to=380n
 let idd_ua = -i_avg * 1e6
 print idd_ua
 
-* idle: clock running, no command, from the cycle after the last read
-meas tran i_idle avg i(vdd) from=1020n to=1180n
+* idle: clock running, no command and a quiet bus, from the second cycle after the last read
+meas tran i_idle avg i(vdd) from=420n to=580n
 let idle_ua = -i_idle * 1e6
 print idle_ua
 .endc
