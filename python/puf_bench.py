@@ -15,6 +15,7 @@ SETTLED_V = 0.1
 CONDITIONS = [("nominal", 1.2, 27), ("low_cold", 1.08, -20), ("low_hot", 1.08, 85),
               ("high_cold", 1.32, -20), ("high_hot", 1.32, 85)]
 CLAMP_NS, RAMP_CYCLES, MAIN_CYCLES, CYCLE_NS = 100, 128, 4, 20
+METHOD, RELTOL, MAX_STEP_NS = "gear", 1e-3, 0.5
 _VALUE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S+)\s*$")
 _FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command", re.I | re.M)
 
@@ -35,7 +36,10 @@ def deck(header, netlist, root, index):
     words = lambda text, count: " ".join(text.format(i) for i in range(count))
     lines = [
         f"* puf: power-up response at {vdd} V, {temp} C",
-        f".include {header}", f".include {netlist}",
+        f".include {header}",
+        "* Gear at 1e-3 keeps the bits of the 1e-4 run in fewer iterations; trap or a longer step stops some draws early in the ramp",
+        f".option method={METHOD} reltol={RELTOL} chgtol=1e-15",
+        f".include {netlist}",
         *(f".include {root}/spice/{block}.sp" for block in ("column", "replica_column", "array")),
         f".temp {temp}", f".param vdd={vdd}",
         "Vdd vdd 0 {vdd}",
@@ -62,7 +66,7 @@ def deck(header, netlist, root, index):
     for column in range(COLUMNS):
         for row in range(ROWS):
             lines.append(f"save v(xarr.xcol{column}.xc{row}.q) v(xarr.xcol{column}.xc{row}.qb)")
-    lines += [f"tran 1n {settled + 20}n 0 0.5n",
+    lines += [f"tran 1n {settled + 20}n 0 {MAX_STEP_NS}n", "rusage traniter tranpoints",
               f"meas tran rise10_{index} when v(vdda)={0.1 * vdd:.4f} rise=1",
               f"meas tran rise90_{index} when v(vdda)={0.9 * vdd:.4f} rise=1"]
     for column in range(COLUMNS):

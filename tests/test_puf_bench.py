@@ -62,3 +62,11 @@ def test_deck_covers_every_cell_at_its_condition():
     text = puf_bench.deck("header.spice", "cells.spice", "/project", 1)
     assert text.count("meas tran s1_") == 256
     assert ".temp -20" in text and ".param vdd=1.08" in text
+
+
+def test_deck_sets_its_own_solver_after_the_header():
+    lines = puf_bench.deck("header.spice", "cells.spice", "/project", 0).split("\n")
+    option = lines.index(".option method=gear reltol=0.001 chgtol=1e-15")
+    assert lines.index(".include header.spice") < option < lines.index(".include cells.spice")
+    tran = [line for line in lines if line.startswith("tran ")]
+    assert tran == ["tran 1n 2760n 0 0.5n"]
