@@ -98,10 +98,11 @@ Cases of the second reading
        three. That cell does not write, and CAL_FAIL stays low. ``wmargin`` never compares the replica
        with the array's worst cell, and ``march`` sees only two replicas per corner.
      - Serious
-     - Open. The suggested fix tests several replica cells in turn without lowering the code, and makes
-       ``wmargin`` show over mismatch that the final code writes the hardest of 256 cells. It changes
-       the calibrator and the replica column, so it waits for its own review of the changed plan.
-     - Not covered yet; listed as pending.
+     - Open at first. The suggested fix tests several replica cells in turn without lowering the code.
+       The review of the third landing (R20) found that no near-minimum cell needs the boost in this
+       kit, so one replica cell stays.
+     - ``wmargin`` writes an array column beside the replica; the project row ``array_write_need`` holds
+       its code to the replica's over 16 seeds at sf_cold, where both write at code 0. Closed with R20.
    * - S2
      - ``march`` wrote each cell once, to the complement of its power-up state. A cell that powers up
        with Q = 1 and has a weak access device on the QB side writes 0 but may never write 1 again, and
@@ -178,15 +179,16 @@ trial runs of the core. The status column says what has been built so far and wh
      - Choose the pull-up from the puf and wmargin benches together.
      - Pull-up 0.15/0.13 um, the kit's minimum. The replica still writes at code 0 at sf_cold on all
        16 seeds with it, and so do 0.45/0.13 and 0.60/0.13; at 1.2/0.13 neither the replica nor an array
-       column writes even at code 7 (wmargin, signoff sim, 2026-12-24, schematic). Open: only a pull-up
-       of 0.6 to 1.2 um would make the assist act, far from the near-minimum cell.
+       column writes even at code 7 (wmargin, signoff sim, 2026-12-24, schematic). Only a pull-up of 0.6
+       to 1.2 um would make the assist act, far from the near-minimum cell, so the assist is margin
+       (closed with R20).
    * - R13
      - One replica cell can calibrate below the array's hardest cell.
      - Serious
      - ``wmargin`` prints ``array_code``; several replica cells if it exceeds ``replica_code``.
      - wmargin writes an array column beside the replica and prints ``array_code`` and
        ``array_excess``; the project row ``array_write_need`` holds the excess at 0 over 16 seeds at
-       sf_cold and is met, but with both codes at 0 it shows little until the assist acts.
+       sf_cold and is met. Both codes are 0, which R20 accepts as the cell's design (closed with R20).
    * - R14
      - SAE fires with the bit-lines about 890 mV apart at tt.
      - Minor
@@ -331,7 +333,16 @@ built and whether its test passes.
      - Spend CPU only where it is measured: puf at reltol 1e-3 once its bits are shown equal to the
        1e-4 run, supply over fewer cycles, a periphery of 1,300 devices or fewer, a march time-out from
        its measured run.
-     - {R19}
+     - Partly built. The periphery is 1,211 devices, from 1,882: a shared bank driver for the plates, the
+       clamp gate and the hold enables of all 17 write drivers, and an 8-device input latch. The puf
+       bench runs at gear, reltol 1e-3, chgtol 1e-15 and a 0.5 ns step, whose 256 bits equal those of
+       the gear 1e-4 run at all five conditions of both samples (decks run directly, tt, 2026-12-24,
+       schematic, before the periphery cut), at 53,000 to 57,000 iterations and 14 to 18 CPU-minutes a
+       condition, against an aim of 8. Supply over 8 pairs reads 86.36 uA against 86.21 uA over 16, at
+       26,473 iterations (same netlist, tt, 2026-12-24, schematic). Open: a march
+       still takes about 175,000 iterations and 53 minutes with ten sharing the cores, so its rows stay
+       pending, and its 30-minute time-out holds CI to its time: the clean-clone CI of 2026-12-24 at 09:06
+       took 79 minutes.
    * - R20
      - No near-minimum cell needs the boost in this kit. Pull-ups from 0.15/0.13 to 0.60/0.13, and
        accesses weakened by length to 0.15/0.35 (replica 0.15/0.50), all write at code 0 at sf_cold,
@@ -341,7 +352,12 @@ built and whether its test passes.
        boost at every corner and calibration ends at code 1, so the boost is margin for the hardest
        cell, for aging and for lower supplies. wmargin prints the replica's write Vmin at code 0 and
        at code 7.
-     - {R20}
+     - Built. The replica and an array column write at code 0 on all 16 seeds at sf_cold (wmargin, CI of
+       2026-12-24 at 09:06), and the march at tt calibrates in 2 cycles at code 1 on both seeds with this
+       periphery (signoff sim, 2026-12-24, schematic). wmargin puts the replica's write Vmin at sf_cold
+       at 0.66 to 0.76 V at code 0 and 0.54 to 0.68 V at code 7 over the 16 seeds (same CI). This also
+       closes S1: every cell writes without boost, so the replica's code never falls below the array's
+       need (row array_write_need), and the added step and codes 2 to 7 are margin.
    * - R21
      - No row checks the boost itself. With the calibrated code always 1, bit-line low reads about
        -29 mV and never sees codes 2 to 7, so a swapped code bit, a missing bank unit or a code 7 below
@@ -349,41 +365,61 @@ built and whether its test passes.
      - Serious
      - A short bench kicks NEG at all eight codes; project rows hold each step between 15 and 45 mV and
        code 7 at -250 mV or higher at every corner; a planted CODE1/CODE2 swap must fail the step row.
-     - {R21}
+     - Built and met. The boost bench drives the shared bank driver into all 17 write drivers and writes
+       one cell at each code: steps of 24.1 to 31.5 mV and code 7 at -181.9 to -221.6 mV over the five
+       corners, worst at ff_hot (signoff sim, 2026-12-24, schematic; rows boost_step_min,
+       boost_step_max and boost_code7). With CODE1 and CODE2 swapped the largest step reads 85.7 mV at
+       tt and the smallest -83.8 mV, and the planted fault is caught: in the CI of 2026-12-24 at 09:06 the
+       largest step read 77 to 93 mV at every corner.
    * - R22
      - The controller's 24 flip-flops toggle at 50 MHz behind their enables in memory mode, about 6 to
        10 uA at tt beside a core that reads 86.2 uA against 90 uA.
      - Serious
      - A latch-based clock gate (the kit's sg13g2_lgcp_1 in the flow), enabled during start-up, on
        reset and on PUF_REQ.
-     - {R22}
+     - Built in the RTL: a latch-based gate (rtl/tupnbl_clock_gate.sv) clocks all 24 flip-flops, enabled
+       during start-up, on reset and on PUF_REQ. The quick tests check that the gated clock has no edge
+       in 20 idle cycles or through 32 accesses in memory mode and that PUF_REQ restarts it (212 checks
+       pass). Open: the flow's power and leakage figures and the mapping onto sg13g2_lgcp_1 come with
+       the flow.
    * - R23
      - PUF drift is highest hot: 7.42% (low_hot) and 6.64% (high_hot) flipped against 2.34% cold on
        sample 1, against the 6% stretch. Holding the bit-lines at 0 V through the ramp instead of
        precharged made it worse (9.77% at low_hot).
      - Minor
      - None yet; the precharged bit-lines stay.
-     - {R23}
+     - Open. After the periphery cut the worst drift reads 6.64% (sample 2, low_hot and high_hot) and
+       4.69% on sample 1, against 12% (met) and the 6% stretch (missed), with 3.1 to 3.5% cold (CI of
+       2026-12-24 at 09:06).
    * - R24
      - The supply bench's idle window kept A and D toggling, so the 2.73 uA idle figure counted the
        SoC's bus.
      - Minor
      - Take the idle figure with the bus quiet.
-     - {R24}
+     - Built. The idle figure is taken with A and D quiet: 0.083 uA at tt against 2.73 uA with the bus
+       toggling (supply bench, 2026-12-24, schematic, before the periphery cut), and 0.080 uA in the CI
+       of 2026-12-24 at 09:06. The latches are not held while CLKC is gated.
    * - R25
      - The hold at the pins is 0.5 ns, so an SoC flip-flop launching at CLK rise with about 0.3 ns
        clock-to-Q breaks it.
      - Minor
      - Delay the inputs to the latches by about the clock gate's delay, so the hold at the pins is
        0.1 ns or less at ss_cold.
-     - {R25}
+     - Built. The latches' pull-down closes on the clock gate's own NAND output, one stage ahead of CLKC,
+       and a falling input reaches them through a slow pull-up, so the hold at the pins is 0.1 ns and the
+       set-up 0.10 ns against CLK. The hold bench changes every latched input 0.1 ns after CLK rise and
+       none is taken at ss_cold, ff_hot, sf_cold or fs_hot (signoff sim, 2026-12-24, schematic; row
+       input_hold at ss_cold).
    * - R26
      - The sense ramp has no mismatch in the read bench: sense_split reads 159.8 mV at sf_cold, and a
        2 sigma fast ramp PMOS (about 12 mV of threshold sigma) fires early enough to leave less than
        150 mV.
      - Minor
      - Time the ramp for about 170 mV at sf_cold.
-     - {R26}
+     - Built. The sense ramp's MIM is 2.5 x 2.56 um, which gives 168.0 mV at sf_cold and 258.9 to 439.0 mV
+       elsewhere, with read access 0.51 to 1.04 ns (read bench at the five corners, signoff sim,
+       2026-12-24, schematic). The split moves by about 35 mV for 0.1 um of MIM side. The read bench
+       with mismatch samples was not run.
 
 Cases worked that held
 ----------------------

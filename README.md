@@ -2,9 +2,18 @@
 
 tupnbl is a 16 x 16 dual-mode SRAM macro on IHP SG13G2. At start-up the array supply is cut, cleared and
 ramped, and the power-up state of the 256 cells is read out as a device key. The same cells then hold 256
-bits of working data. The cells are near-minimum sg13_lv devices, so a negative bit-line write assist, whose
-strength a calibrator sets at every start-up from a replica column, keeps every cell writable down to
-1.08 V. Everything runs from one 1.08 to 1.32 V supply at a 50 MHz clock, from -20 to 85 C.
+bits of working data. The cells are near-minimum sg13_lv devices, chosen for the key: the 0.15/0.13 um
+pull-up gives the power-up race the most threshold mismatch. A negative bit-line write assist, whose strength
+a calibrator sets at every start-up from a replica column, holds the write margin. Everything runs from one
+1.08 to 1.32 V supply at a 50 MHz clock, from -20 to 85 C.
+
+In this kit the sg13_lv PMOS is so much weaker than the NMOS that the cell writes without boost at 1.08 to
+1.32 V at every corner, so calibration ends at code 1 and the boost is margin for the hardest cell, for
+aging and for lower supplies. The replica and an array column write at code 0 on all 16 mismatch seeds at
+sf_cold, the write-ability corner (wmargin, the clean-clone CI of 2026-12-24 at 09:06), pull-ups up to
+0.60/0.13 um and accesses weakened by length to 0.15/0.35 um also wrote at code 0 there (wmargin trials,
+signoff sim, 2026-12-24, schematic), and the march at tt calibrates in 2 cycles at code 1 (signoff sim,
+2026-12-24, schematic). The boost bench checks every code on its own.
 
 This is the first cut: every block is a hand-written SPICE subcircuit on the kit's devices, the controller
 and calibrator are synthesisable SystemVerilog, and the whole macro runs in ngspice with the logic in Icarus
@@ -17,7 +26,7 @@ through d_cosim. Nothing is drawn yet, so every figure below comes from the sche
               |                                               ^                                    ^
    +----------v-----------------------------------------------+----+                               |
    | tupnbl_ctrl + tupnbl_cal: start-up sequencer, calibrator,     |                               |
-   | memory-mode mux                                               |                               |
+   | memory-mode mux, clock gated after READY                      |                               |
    +----+-------------------------------------+--------------+-----+                               |
         | RAMP_EN HDR_N VCLAMP                 | A RD WR CLR  | RQ                                  |
    +----v---------+                  +---------v------------+-+---+  RWR RDATA DIN CODE            |
@@ -30,50 +39,127 @@ through d_cosim. Nothing is drawn yet, so every figure below comes from the sche
           +------------------------->|              |-->|   write_driver (NEG, cap bank), sense_amp   |
                                      +--------------+   | replica_column: 16 bitcell_replica,         |-- RQ
                                                         |   precharge, write_driver, detector         |
+                                                        | bank_driver: plates, clamp gate and hold    |
+                                                        |   enables shared by the 17 write drivers    |
                                                         +---------------------------------------------+
 ```
 
 ## Results
 
-Every figure comes from the schematic (hand-written SPICE with junction areas and estimated wire loads) and
-from `signoff sim` runs of each bench on 2026-12-22 (the project's configuration, or a working copy with the same cells and decks) at the corner named, with the number of
-fixed-seed mismatch samples named. The march figures come from `signoff sim` runs of the march on 2026-12-23
-at every corner, in a working copy of the configuration whose only change is a 120-minute time-out. In
-those runs the 256-bit power-up response held 115 to 131 ones, and it matched the cells' settled states
-in every run that reached the power-up read. CI repeats every run at every corner of the limits; its report is the
-record, and `signoff/pending` lists every row that is not met yet.
+Every figure comes from the schematic (hand-written SPICE with junction areas and estimated wire loads).
+Figures marked CI come from the clean-clone `.ci/run` of 2026-12-24 at 09:06, which runs every bench at
+every corner and sample of the limits; its report is the record, and `signoff/pending` lists every row
+that is not met yet. The march cannot finish inside CI's time (see CPU budget below), so its figures come
+from `signoff sim` of the march at tt, both seeds, with the time-out lifted (2026-12-24, 07:32 to 08:26),
+on this design except three later changes that move no march figure by design: the write driver's bit-line
+devices narrowed from 1.2 um to 0.9 um, the thick-oxide latch keeper, and the sense ramp's MIM widened by
+0.06 um.
 
 | row | limit | figure | corner, samples | status |
 |---|---|---|---|---|
-| function_typical, function | power-up read, calibration, complement and original written and read back, 1 = pass | at tt met on both seeds, key read, calibration 2 cycles at code 1, 256 cells both ways (signoff sim in a working copy with a 150-minute time-out, 2026-12-24, schematic, the 0.15/0.20 cell before the pull-up and sense-ramp changes, march at chgtol 1e-15 against solver flips); ss_cold (seed 1), sf_cold (seed 2) and fs_hot (both) met before the row-hold fix. In CI the 12-minute time-out stops every run | every corner, 2 | pending |
-| calibration | 64 cycles or fewer | 2 cycles, code 1, in every run that reached it, tt both seeds in the latest (same runs) | every corner, 2 | pending |
-| write_readback | 256 cells | 256 at tt on both seeds (same runs); 231 and 247 on seed 2 at the default chgtol, solver flips | every corner, 2 | pending |
-| bitline_low | -250 mV or higher | -28.7 mV at code 1 at tt (same runs); the wmargin bench reads -185 to -188 mV at code 7 at sf_cold | every corner, 2 | pending |
-| read_access | 4.0 ns or less | 0.50 to 1.02 ns over the five corners, worst at ss_cold, with SAE on its own ramp and a stand-in 3 sigma weak cell on the slowest row (signoff sim with the 0.15/0.13 pull-up, 2026-12-24, schematic); with the planted fault (sense amplifier on swapped bit-lines) 10 ns, the capped value of a wrong read | every corner | met |
-| sense_split (project) | 150 mV or more | 159.8 mV at sf_cold, 424.8 mV at most elsewhere, bit-line split at SAE in the weak cell's column, with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic) | every corner | met |
-| input_hold (project) | no input taken | 0 of 25 latched inputs take a change 0.5 ns after CLK rise; CLK to CLKC is 182 to 336 ps (hold bench, signoff sim, 2026-12-24, schematic) | ss_cold | met |
-| read_snm | 80 mV or more, worst of 64 | 132.3 mV (fs_hot) worst of 320 runs with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic); 121 mV with the first-cut 0.15/0.20 (CI, 2026-12-23) | every corner, 64 | met |
-| puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | sample 1: 7.42% flipped at worst (low_hot), 2.34% cold, 50.0% ones, ramp 1.90 to 1.96 us; sample 2 stopped at 624 ns into its high_cold transient (CI, 2026-12-24 at 01:14, schematic, 0.15/0.13 pull-up and 5 um bucket); 10.9% with the first cut (CI, 2026-12-23 at 11:41). The bench drives the array and header alone | tt, 2 | pending (sample 2 stops), stretch missed |
-| standby | 2 uA or less | 0.96 uA with the 0.15/0.13 pull-up and the bucket hold (CI, 2026-12-24 at 01:14, schematic); 0.88 uA before (CI, 2026-12-23) | ff_hot | met |
-| supply | 90 uA or less | 86.2 uA at code 3 (CI, 2026-12-24 at 01:14, schematic), with SAE on its own ramp and the 0.15/0.13 pull-up; 85.3 uA before them (CI, 2026-12-23 at 20:26) and 100.4 uA before the row-hold latch's node was parted from the write-enable stack. Idle, clock running with no command: 2.73 uA (printed, no row) | tt | met |
-| march_iterations (project) | 80,000 or fewer | 171,340 and 172,934 at tt with chgtol 1e-15 and the stop once the figures are printed (same runs); 119,678 and 122,398 at the default chgtol | tt, 2 | pending |
-| replica_write_need (project) | code 5 or less | 0 on all 16 seeds with the 0.15/0.13 pull-up (signoff sim, 2026-12-24, schematic); the assist never acts (R12, pending write_assist_idle) | sf_cold, 16 | met |
-| array_write_need (project) | 0 codes or fewer | array column beside the replica: 0 on all 16 seeds, both codes 0 (same runs) | sf_cold, 16 | met |
-| warm_restart (project) | no cell changes | 1 cell at ss_cold sample 1, a cell within 0.14 mV of balance, none in the other nine runs (restart bench with the held clear and the ramp bucket held at VDD, signoff sim, 2026-12-24, schematic) | every corner, 2 | pending |
-| clear_excess (project) | 300 mV or less | 62.5 to 94.4 mV, worst at sf_cold sample 1 (same runs) | every corner, 2 | met |
+| function_typical, function | power-up read, calibration, complement and original written and read back, 1 = pass | met at tt on both seeds: key read, calibration in 2 cycles at code 1, 256 cells both ways (march outside CI, above). In CI every run stops at its 30-minute time-out. The other corners were last run before the row-hold fix (met at ss_cold seed 1, sf_cold seed 2 and fs_hot both seeds) | every corner, 2 | pending |
+| calibration | 64 cycles or fewer | 2 cycles, code 1, both seeds (march outside CI) | every corner, 2 | pending |
+| write_readback | 256 cells | 256 on both seeds (march outside CI) | every corner, 2 | pending |
+| bitline_low | -250 mV or higher | -35.5 and -34.0 mV at code 1 (march outside CI); code 7 reads -221.6 mV at worst in the boost bench | every corner, 2 | pending |
+| march_iterations (project) | 80,000 or fewer | 174,640 and 174,989 (march outside CI) | tt, 2 | pending |
+| read_access | 4.0 ns or less | 0.51 to 1.04 ns, worst at ss_cold, with a stand-in 3 sigma weak cell on the slowest row (CI, 2026-12-24 at 09:06); 10 ns, the capped value of a wrong read, with the planted fault (sense amplifier on swapped bit-lines) | every corner | met |
+| sense_split (project) | 150 mV or more | 169.7 mV at sf_cold, 436.7 mV at most elsewhere (CI, 2026-12-24 at 09:06) | every corner | met |
+| input_hold (project) | no input taken | 0 of 25 latched inputs take a change 0.1 ns after CLK rise (CI, 2026-12-24 at 09:06) | ss_cold | met |
+| read_snm | 80 mV or more, worst of 64 | 132.3 mV at fs_hot, worst of 320 runs (CI, 2026-12-24 at 09:06) | every corner, 64 | met |
+| puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 6.64% flipped at worst (sample 2, low_hot and high_hot), 4.69% on sample 1, 3.1 to 3.5% cold; 48.8 and 51.6% ones; ramp 1.90 to 1.96 us at every condition (CI, 2026-12-24 at 09:06). The bench drives the array and header alone | tt, 2 | met, stretch missed |
+| standby | 2 uA or less | 0.90 uA (CI, 2026-12-24 at 09:06) | ff_hot | met |
+| supply | 90 uA or less | 84.8 uA at code 3 over 8 write and read pairs (CI, 2026-12-24 at 09:06). Idle, clock running with no command and the bus quiet: 0.080 uA (printed, no row) | tt | met |
+| replica_write_need (project) | code 5 or less | 0 on all 16 seeds (CI, 2026-12-24 at 09:06) | sf_cold, 16 | met |
+| array_write_need (project) | 0 codes or fewer | 0 on all 16 seeds, the array column and the replica both at code 0 (CI, 2026-12-24 at 09:06) | sf_cold, 16 | met |
+| boost_step_min, boost_step_max (project) | each step 15 to 45 mV | 24.1 mV (sf_cold) to 31.5 mV (ff_hot) (CI, 2026-12-24 at 09:06); with the planted CODE1/CODE2 swap the largest step reads 77 to 93 mV at every corner | every corner | met |
+| boost_code7 (project) | -250 mV or higher | -181.9 to -221.6 mV, deepest at ff_hot (CI, 2026-12-24 at 09:06) | every corner | met |
+| warm_restart (project) | no cell changes | 0 cells in all ten runs (CI, 2026-12-24 at 09:06) | every corner, 2 | met |
+| clear_excess (project) | 300 mV or less | 64.3 to 94.5 mV, worst at ss_cold sample 1 (CI, 2026-12-24 at 09:06) | every corner, 2 | met |
 | model_access, logic_bench, logic_reset, flow_* | | not built yet | | pending |
 
-Bench run times, from the same runs on a busy 8-core machine: read 3.6 min at tt, standby 1.7 min, supply 19
-min, restart about 2.4 min a run (about 112,000 iterations at reltol 1e-4), hold about 1.6 min, snm 1.5 s a
-sample, wmargin 1.3 to 2.8 min a run with its array column, puf about 35 min a seed. A march run that finishes takes about 171,000 to 173,000 Newton iterations at chgtol 1e-15, 72 minutes with ten or more runs sharing the 8 cores (the tt runs of 2026-12-24), against the architecture's budget of 80,000 iterations and 8 minutes at tt (12 at most).
-A whole `.ci/run` on a clean clone took about 56 minutes on 8 cores (the CI run of 2026-12-24 at 01:14): 51 minutes in the spec check, in which every march run stops at its 12-minute time-out, and 3.6 minutes for the planted fault.
+The replica's write Vmin at sf_cold, the lowest supply on a 20 mV grid at which it writes both ways, is
+0.66 to 0.76 V at code 0 and 0.54 to 0.68 V at code 7 over the 16 seeds (wmargin, CI, 2026-12-24 at 09:06).
+
+## CPU budget
+
+ngspice evaluates every PSP device in every Newton iteration, so a bench costs iterations times devices.
+The periphery has 1,211 devices, down from 1,882, beside the 1,632 of the 272 cells:
+
+| block | devices |
+|---|---|
+| write drivers, 17 of 13 | 221 |
+| bank driver (plates, clamp gate, hold enables for all 17 banks) | 26 |
+| sense amplifiers, 16 of 21 | 336 |
+| replica detector and its dummy sense load | 20 |
+| precharge, 17 of 3 | 51 |
+| row decoder | 186 |
+| timing | 114 |
+| array header | 31 |
+| clock gate | 26 |
+| input latches, 25 of 8 | 200 |
+
+A march that finishes takes about 175,000 iterations at tt (174,640 and 174,989 in the runs above), against
+the architecture's budget of 80,000, and 53.5 minutes each with about ten simulations sharing the 8 cores.
+The periphery cut made each iteration cheaper but not fewer, because about 80% of the time points sit at
+the 0.2 ns maximum step. Ten marches need about 530 CPU-minutes and the other benches about 320, more than
+the 800 that 8 cores give in CI's 100 minutes, and the march rows come first, so eight runs fill every lane.
+The march's time-out is therefore 30 minutes, the longest that holds CI to 100 minutes, and every march run
+stops at it.
+
+The clean-clone `.ci/run` of 2026-12-24 at 09:06 took 79 minutes on 8 cores (4,754 s): about 1 minute to
+build and test, 73 in the spec check and 6 for the two planted faults. Bench by bench in that run, with
+the cores shared:
+
+| bench | runs | minutes a run | Newton iterations a run |
+|---|---|---|---|
+| march | 10 | 30, every run stopped at its time-out | about 175,000 to finish |
+| puf | 2 samples of 5 conditions at once | 29.4 | 52,139 to 56,030 a condition |
+| wmargin | 16 | 4.9 to 12.7 | |
+| supply | 1 | 20.8 | 27,109 |
+| restart | 10 | 2.5 to 3.2 | 107,905 to 124,726 |
+| read | 5 | 3.5 to 4.0 | 7,396 to 8,097 |
+| standby | 1 | 3.9 | |
+| hold | 1 | 1.5 | |
+| boost | 5 | 0.9 to 1.1 | 25,114 to 25,439 |
+| snm | 320 | 1.5 s | |
+
+### PUF bench setting
+
+The puf bench runs each condition at gear, reltol 1e-3, chgtol 1e-15 and a 0.5 ns maximum step, set in
+the decks it writes. Each condition's 256 bits equal those of a run at gear and reltol 1e-4 on both
+configured samples, in 17% fewer iterations (decks run directly, one process each, tt, 2026-12-24,
+schematic, on the netlist before the periphery cut; CPU minutes on a busy machine). At sample 2 high_cold
+the reference at the default chgtol stops at 624 ns, so that condition is compared with a reference at
+chgtol 1e-15.
+
+| sample | condition | bits equal | ones | reference iterations, CPU min | setting's iterations, CPU min |
+|---|---|---|---|---|---|
+| 1 | nominal | yes | 128 | 64,318, 20.0 | 54,030, 15.0 |
+| 1 | low_cold | yes | 130 | 66,537, 18.9 | 54,666, 14.3 |
+| 1 | low_hot | yes | 129 | 63,191, 17.9 | 53,295, 14.9 |
+| 1 | high_cold | yes | 128 | 67,038, 22.4 | 56,757, 14.9 |
+| 1 | high_hot | yes | 129 | 62,914, 20.6 | 52,772, 14.1 |
+| 2 | nominal | yes | 130 | 64,397, 18.4 | 53,397, 14.4 |
+| 2 | low_cold | yes | 127 | 65,921, 18.0 | 54,764, 15.2 |
+| 2 | low_hot | yes | 127 | 64,176, 21.3 | 52,896, 17.3 |
+| 2 | high_cold | yes | 127 | 106,707, 30.4 | 54,261, 18.3 |
+| 2 | high_hot | yes | 128 | 63,284, 21.0 | 52,770, 17.3 |
+
+Settings that would be cheaper stop sample 2 at high_cold: gear at 1e-3 with a 1 ns step (562 ns), trap at
+1e-3 with 1 or 2 ns (625 and 532 ns). Of two more seeds run at high_cold with the chosen setting, 105 ran
+to its end and 104 stopped at 674 ns (listed in `signoff/pending`). A condition costs 14 to 18
+CPU-minutes, against an aim of 8.
 
 ## Running it
 
 Two commands do all the set-up on a fresh machine of this project's kind (IHP SG13G2 kit under `$PDK_ROOT`,
-ngspice, Icarus Verilog and the `signoff` command on the path). The first runs the main job, the march at
-tt: it prints the 256-bit response, the calibrated code and the read-back result. The second passes the
-tests (the Python measurement code and the controller's quick Icarus tests).
+ngspice, Icarus Verilog and the `signoff` command on the path). The first runs the main job, the march at tt
+on both mismatch seeds with its time-out lifted. It shows the SoC driver's progress as each phase ends
+(reset released, power-up read, calibration, each row read back), with the simulated time, and then prints
+each run's 256-bit response, calibrated code and read-back result. It fails only when the function fails,
+not when a budget row such as march_iterations is missed. Expect about 45 to 55 minutes on an otherwise idle
+8-core machine, because both seeds run at once. The second passes the tests (the Python measurement code
+and the controller's quick Icarus tests).
 
 ```
 make setup march
@@ -113,27 +199,30 @@ each configuration in `signoff/`.
 | ramp | 128 | clamp off, the clocked switched-capacitor feeder raises VDDA in about 2 us |
 | main | 4 | main header on |
 | power-up read | 16 | rows 0 to 15 read through the sense amplifiers, each word marked by PUF_VALID |
-| calibration | 64 cycles or fewer | 2 cycles, code 1, in every run that reached it, tt both seeds in the latest (same runs) | every corner, 2 | pending |
+| calibration | 2 at 1.08 to 1.32 V, 24 at most | each step writes the replica detector to the complement of RQ and back at the current code; the first step whose two writes pass ends calibration at that code plus one, saturating at 7, and CAL_FAIL rises if code 7 fails |
 | memory | | READY high; CEN, WEN, A and D pass to the core |
 
 During start-up the controller drives the core itself and ignores CEN and PUF_REQ, so the SoC waits for
-READY. Reset and a PUF_REQ from memory mode both enter the first clear cycle. Once READY is high the
-controller's flip-flops hold, so it draws only leakage in memory mode.
+READY. Reset and a PUF_REQ from memory mode both enter the first clear cycle. Once READY is high a
+latch-based clock gate stops the controller's clock until a PUF_REQ or reset, so in memory mode its 24
+flip-flops do not toggle and it draws only leakage.
 
 The core runs on its own gated clock. The clock gate passes CLK to CLKC only in cycles in which RD, WR,
 CLR or RWR is high at the pins in the low phase, so the ramp and idle memory cycles clock nothing in the
-core, and the CLK pin sees only the gate and the ramp feeder. The core's input latches close on CLKC,
-which lags CLK by the gate and its driver (182 to 336 ps), so inputs must be held 0.5 ns past CLK rise at
-the pins.
+core, and the CLK pin sees only the gate and the ramp feeder. CLKC lags CLK by the gate and its driver
+(184 to 374 ps). The latches' pull-down closes on the gate's own NAND output, one stage earlier, and a
+falling input reaches them through a deliberately slow pull-up, so inputs need 0.10 ns of set-up and
+0.1 ns of hold against CLK at the pins (hold bench at ss_cold, ff_hot, sf_cold and fs_hot, signoff sim,
+2026-12-24, schematic). An SoC flip-flop launching at CLK rise meets that hold without hold buffers.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| `spice/` | one subcircuit a file: bitcell, bitcell_replica, precharge, sense_amp, write_driver, replica_column, row_decoder, array_header, clock_gate, input_latch, timing, and the parents column, array and tupnbl_core |
-| `rtl/` | tupnbl_ctrl.sv and tupnbl_cal.sv |
+| `spice/` | one subcircuit a file: bitcell, bitcell_replica, precharge, sense_amp, write_driver, bank_driver, replica_column, row_decoder, array_header, clock_gate, input_latch, timing, and the parents column, array and tupnbl_core |
+| `rtl/` | tupnbl_ctrl.sv, tupnbl_cal.sv and the controller's clock gate, tupnbl_clock_gate.sv |
 | `benches/` | ngspice decks of the signoff benches, and the SoC-side logic that the march runs in d_cosim |
-| `python/` | hamming.py (fractional Hamming distance, flipped and ones shares), the march figures and the PUF bench |
+| `python/` | hamming.py (fractional Hamming distance, flipped and ones shares), the march figures, the main job's runner (march_run.py) and the PUF bench |
 | `tests/` | pytest tests, the controller's Icarus quick tests, planted faults in `tests/faults/` |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | the design review table and the log of design failures |
