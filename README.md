@@ -51,7 +51,7 @@ Figures marked CI come from the clean-clone `.ci/run` of 2026-12-24 at 09:06, wh
 every corner and sample of the limits; its report is the record, and `signoff/pending` lists every row
 that is not met yet. The march cannot finish inside CI's time (see CPU budget below), so its figures come
 from `signoff sim` of the march at tt, both seeds, with the time-out lifted (2026-12-24, 07:32 to 08:26),
-on this design except three later changes that move no march figure by design: the write driver's bit-line
+on this design except three later changes that that run did not include: the write driver's bit-line
 devices narrowed from 1.2 um to 0.9 um, the thick-oxide latch keeper, and the sense ramp's MIM widened by
 0.06 um.
 
