@@ -8,7 +8,7 @@ IVFLAGS = -g2012
 RTL = rtl/tupnbl_ctrl.sv rtl/tupnbl_cal.sv rtl/tupnbl_clock_gate.sv
 LOGIC_TESTS = tests/logic/core_stub.sv tests/logic/tb_ctrl.sv
 
-.PHONY: setup all logic test test-python test-logic march signoff clean
+.PHONY: setup all logic layout layout-png test test-python test-logic march signoff clean
 
 all: logic build/logic_tests.vvp
 
@@ -38,6 +38,15 @@ test-logic: build/logic_tests.vvp
 march: logic
 	sed '/^name = "march"$$/,/^minutes/ s/^minutes = .*/minutes = 300/' signoff/tupnbl.toml > build/march.toml
 	$(PYTHON) python/march_run.py build/march.toml
+
+# Drawn column from the kit's Magic generators
+MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/column.gds
+
+build/layout/column.gds: layout/column.tcl | build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/column.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	test -s build/layout/bitcell.gds && test -s $@
 
 signoff: all
 	signoff run signoff/tupnbl.toml

@@ -1,0 +1,385 @@
+# One data column of tupnbl, drawn from the kit's device generators
+
+set out build/layout
+file mkdir $out
+drc off
+snap internal
+units microns
+
+# Drawing helpers, all in um
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# A 0.2 um via with a 0.3 um pad on the metal below and above
+proc via {cut x y} {
+    set below [dict get {via1 m1 via2 m2 via3 m3 via4 m4} $cut]
+    set above [dict get {via1 m2 via2 m3 via3 m4 via4 m5} $cut]
+    rect $below [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $above [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $cut [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Metal between two cuts is widened along x to its minimum area
+proc stack {x y cuts} {
+    foreach cut $cuts { via $cut $x $y }
+    foreach cut [lrange $cuts 1 end] {
+        set layer [dict get {via2 m2 via3 m3 via4 m4} $cut]
+        rect $layer [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    }
+}
+
+# A generated device cell, with its terminals' pad centres measured from a labelled twin
+proc device {kind args} {
+    set params [list nf 1 guard 0 viasrc 0 viadrn 0 viagate 0 gate_to_polycont 0.30 {*}$args]
+    set probe [magic::gencell_makecell sg13g2::$kind {*}$params doports 1]
+    set pads {}
+    load $probe
+    foreach terminal {D S G} {
+        if {[findlabel $terminal] eq ""} {
+            set b [box values]
+            dict set pads $terminal [lrange $b 0 1]
+        }
+    }
+    set cell [magic::gencell_makecell sg13g2::$kind {*}$params doports 0]
+    if {[info exists ::drawing]} { load $::drawing }
+    return [list $cell $pads]
+}
+
+# Place a device with its origin at x y; "h" mirrors it left to right
+proc place {dev x y {orient 0}} {
+    getcell [lindex $dev 0] $orient child 0 0 parent $x $y
+}
+
+# A terminal's pad centre once placed
+proc pad {dev terminal x y {orient 0}} {
+    lassign [dict get [lindex $dev 1] $terminal] px py
+    if {$orient eq "h"} { set px [expr {-$px}] }
+    return [list [expr {$x + $px}] [expr {$y + $py}]]
+}
+
+# Bitcell
+#
+# Each half holds the access device, the pull-down and the pull-up of one storage node, and the
+# other half is its mirror image. Rails run along the row in Metal1 (VSS at the bottom edge, VDDA
+# at the top) over their taps, so that rows mirrored in y share them. The bit-lines run in Metal2
+# and the wordline in Metal3, and Metal4 straps join the rails of every row of a column.
+
+set cell_width 4.05
+set cell_height 3.25
+set mid [expr {$cell_width / 2.0}]
+
+set access [device sg13_lv_nmos w 0.20 l 0.13 topc 0 botc 1]
+set pulldown [device sg13_lv_nmos w 0.30 l 0.13 topc 1 botc 0]
+set pullup [device sg13_lv_pmos w 0.15 l 0.13 topc 0 botc 1]
+
+proc both {layer x1 y1 x2 y2} {
+    global cell_width
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {$cell_width - $x2}] $y1 [expr {$cell_width - $x1}] $y2
+}
+
+proc both_via {cuts x y} {
+    global cell_width
+    stack $x $y $cuts
+    stack [expr {$cell_width - $x}] $y $cuts
+}
+
+cellname create bitcell
+load bitcell
+
+set access_x [expr {$mid - 1.48}]
+set access_y 0.80
+set pulldown_x [expr {$mid - 0.43}]
+set pulldown_y [expr {$access_y + 0.295}]
+set pullup_x [expr {$mid - 0.46}]
+set pullup_y 2.45
+
+place $access $access_x $access_y
+place $access [expr {$cell_width - $access_x}] $access_y h
+place $pulldown $pulldown_x $pulldown_y
+place $pulldown [expr {$cell_width - $pulldown_x}] $pulldown_y h
+place $pullup $pullup_x $pullup_y
+place $pullup [expr {$cell_width - $pullup_x}] $pullup_y h
+
+# The two halves share the source diffusion of each pair, spread so their contacts keep their spacing.
+rect ndiff [expr {$mid - 0.03}] [expr {$pulldown_y - 0.285}] [expr {$mid + 0.03}] [expr {$pulldown_y + 0.015}]
+rect pdiff [expr {$mid - 0.03}] [expr {$pullup_y + 0.025}] [expr {$mid + 0.03}] [expr {$pullup_y + 0.325}]
+
+# rails and taps
+rect psd 0 -0.15 $cell_width 0.15
+rect psc 0.2 -0.08 [expr {$cell_width - 0.2}] 0.08
+rect m1 0 -0.15 $cell_width 0.15
+set top $cell_height
+rect nwell 0 1.80 $cell_width [expr {$top + 0.40}]
+rect nsd 0.3 [expr {$top - 0.15}] [expr {$cell_width - 0.3}] [expr {$top + 0.15}]
+rect nsc 0.4 [expr {$top - 0.08}] [expr {$cell_width - 0.4}] [expr {$top + 0.08}]
+rect m1 0 [expr {$top - 0.15}] $cell_width [expr {$top + 0.15}]
+
+# sources to the rails
+rect m1 [expr {$mid - 0.28}] 0 [expr {$mid + 0.28}] [expr {$pulldown_y - 0.055}]
+rect m1 [expr {$mid - 0.28}] [expr {$pullup_y + 0.095}] [expr {$mid + 0.28}] $top
+
+# storage nodes: access to pull-down, then up to the pull-up drain
+lassign [pad $access S $access_x $access_y] qx qy
+both m1 [expr {$qx - 0.13}] [expr {$qy - 0.08}] [expr {$mid - 0.53}] [expr {$qy + 0.08}]
+both m1 [expr {$qx - 0.13}] [expr {$qy - 0.08}] [expr {$qx + 0.12}] [expr {$pullup_y + 0.255}]
+lassign [pad $pullup D $pullup_x $pullup_y] dx dy
+both m1 [expr {$qx - 0.13}] [expr {$dy - 0.08}] [expr {$dx + 0.13}] [expr {$dy + 0.08}]
+
+# gates of each half joined in a strip
+lassign [pad $pulldown G $pulldown_x $pulldown_y] gx gy
+lassign [pad $pullup G $pullup_x $pullup_y] ux uy
+both m1 [expr {$gx - 0.115}] [expr {$gy - 0.08}] [expr {$ux + 0.115}] [expr {$uy + 0.08}]
+
+# cross-coupling in Metal2, one bridge a node
+set node_x [expr {$qx - 0.005}]
+set strip_x [expr {($gx + $ux) / 2.0}]
+stack $node_x 1.55 via1
+stack [expr {$cell_width - $strip_x}] 1.55 via1
+rect m2 [expr {$node_x - 0.15}] 1.45 [expr {$cell_width - $strip_x + 0.15}] 1.65
+stack [expr {$cell_width - $node_x}] 2.05 via1
+stack $strip_x 2.05 via1
+rect m2 [expr {$strip_x - 0.15}] 1.95 [expr {$cell_width - $node_x + 0.15}] 2.15
+
+# wordline in Metal3 over both access gates
+lassign [pad $access G $access_x $access_y] ax ay
+both m1 [expr {$ax - 0.13}] [expr {$ay - 0.15}] 1.10 [expr {$ay + 0.15}]
+both_via {via1 via2} 0.95 $ay
+rect m3 0 [expr {$ay - 0.1}] $cell_width [expr {$ay + 0.1}]
+
+# bit-lines in Metal2 over the access drains
+lassign [pad $access D $access_x $access_y] bx by
+both m2 [expr {$bx - 0.1}] -0.15 [expr {$bx + 0.1}] [expr {$top + 0.15}]
+both_via via1 $bx [expr {$by + 0.05}]
+
+# rail straps in Metal4
+stack $mid 0 {via1 via2 via3}
+rect m4 [expr {$mid - 0.1}] -0.15 [expr {$mid + 0.1}] [expr {$top + 0.15}]
+set strap_x [expr {$cell_width - 1.0}]
+stack $strap_x $top {via1 via2 via3}
+rect m4 [expr {$strap_x - 0.1}] -0.15 [expr {$strap_x + 0.1}] [expr {$top + 0.15}]
+
+# ports
+foreach {name layer x y} [list BL m2 $bx $by BLB m2 [expr {$cell_width - $bx}] $by WL m3 $mid $ay \
+                              VDDA m4 $strap_x $top VSS m4 $mid 0] {
+    box values $x $y $x $y
+    label $name c $layer
+    port make
+}
+
+select top cell
+puts "bitcell [box values]"
+gds write $out/bitcell.gds
+
+
+# Periphery blocks
+#
+# Each device of a block sits in its own slot, stacked from the bottom, with its gate upright and
+# the gate contact on top. Drain and source pads reach down in Metal1 to via stacks, and every
+# terminal leaves on its own Metal3 stub to its net. Bit-lines and supplies run through every block
+# as Metal2 lines at fixed places, and the other nets take Metal4 tracks, a track shared by nets
+# whose spans do not overlap. Each slot has its own substrate or well tap beside the device.
+
+set line_x [dict create BL 0.26 VSS 2.77 VDD 3.28 BLB 3.79]
+set track_x {0.25 0.75 1.25 1.75 2.25 2.75 3.25 3.75}
+set device_drain_x 0.90
+
+# devices: {kind w l drain gate source}, bulk at VSS (nmos) or VDD (pmos)
+proc block {name devices ports} {
+    global cell_width line_x track_x device_drain_x
+    cellname create $name
+    load $name
+    set ::drawing $name
+
+    # slots
+    set y 0.0
+    set stubs {}
+    set wells {}
+    foreach spec $devices {
+        lassign $spec kind w l drain gate source
+        set dev [device $kind w $w l $l topc 1 botc 0]
+        lassign [dict get [lindex $dev 1] D] dx0 dy0
+        lassign [dict get [lindex $dev 1] G] gx0 gy0
+        set active_top_rel [expr {$gy0 - 0.30}]
+        set bottom $y
+        set source_y [expr {$bottom + 0.70}]
+        set drain_y [expr {$source_y - 0.55}]
+        set active_bottom [expr {$source_y + 0.35}]
+        set origin_y [expr {$active_bottom + $w - $active_top_rel}]
+        set origin_x [expr {$device_drain_x - $dx0}]
+        place $dev $origin_x $origin_y
+        lassign [pad $dev D $origin_x $origin_y] dx dy
+        lassign [pad $dev S $origin_x $origin_y] sx sy
+        lassign [pad $dev G $origin_x $origin_y] gx gy
+        rect m1 [expr {$dx - 0.13}] [expr {$drain_y - 0.15}] [expr {$dx + 0.13}] $dy
+        rect m1 [expr {$sx - 0.13}] [expr {$source_y - 0.15}] [expr {$sx + 0.13}] $sy
+        foreach {x yy net} [list $dx $drain_y $drain $sx $source_y $source $gx $gy $gate] {
+            stack $x $yy {via1 via2}
+            lappend stubs [list $net $x $yy]
+        }
+        set top [expr {$gy + 0.15 + 0.25}]
+
+        # tap beside the device
+        set tap_y [expr {($bottom + $top) / 2.0}]
+        if {$kind eq "sg13_lv_pmos"} {
+            set tap_x [dict get $line_x VDD]
+            rect nsd [expr {$tap_x - 0.2}] [expr {$tap_y - 0.3}] [expr {$tap_x + 0.2}] [expr {$tap_y + 0.3}]
+            rect nsc [expr {$tap_x - 0.08}] [expr {$tap_y - 0.08}] [expr {$tap_x + 0.08}] [expr {$tap_y + 0.08}]
+            lappend wells [list $bottom $top]
+        } else {
+            set tap_x [dict get $line_x VSS]
+            rect psd [expr {$tap_x - 0.2}] [expr {$tap_y - 0.3}] [expr {$tap_x + 0.2}] [expr {$tap_y + 0.3}]
+            rect psc [expr {$tap_x - 0.08}] [expr {$tap_y - 0.08}] [expr {$tap_x + 0.08}] [expr {$tap_y + 0.08}]
+        }
+        stack $tap_x $tap_y via1
+        set y $top
+    }
+    set height $y
+
+    # n-well over each run of p-channel slots
+    set run {}
+    foreach well [concat $wells {{-1 -1}}] {
+        lassign $well b t
+        if {[llength $run] && abs($b - [lindex $run 1]) < 1e-6} {
+            set run [list [lindex $run 0] $t]
+            continue
+        }
+        if {[llength $run]} { rect nwell 0 [lindex $run 0] $cell_width [lindex $run 1] }
+        set run [expr {$b < 0 ? {} : [list $b $t]}]
+    }
+
+    # lines through the block
+    dict for {net x} $line_x {
+        rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
+    }
+
+    # tracks, first fit by span
+    set spans [dict create]
+    foreach stub $stubs {
+        lassign $stub net x yy
+        if {[dict exists $line_x $net]} continue
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] lo hi
+            dict set spans $net [list [expr {min($lo, $yy)}] [expr {max($hi, $yy)}]]
+        } else {
+            dict set spans $net [list $yy $yy]
+        }
+    }
+    set free [lrepeat [llength $track_x] -1e9]
+    set tracks [dict create]
+    set order {}
+    dict for {net span} $spans { lappend order [list [lindex $span 0] $net] }
+    foreach entry [lsort -real -index 0 $order] {
+        set net [lindex $entry 1]
+        lassign [dict get $spans $net] lo hi
+        set chosen -1
+        for {set i 0} {$i < [llength $track_x]} {incr i} {
+            if {[lindex $free $i] < $lo - 0.6} { set chosen $i; break }
+        }
+        if {$chosen < 0} { error "$name: no free track for $net" }
+        lset free $chosen $hi
+        set x [lindex $track_x $chosen]
+        dict set tracks $net $x
+        rect m4 [expr {$x - 0.1}] [expr {$lo - 0.15}] [expr {$x + 0.1}] [expr {$hi + 0.15}]
+    }
+
+    # stubs
+    foreach stub $stubs {
+        lassign $stub net x yy
+        if {[dict exists $line_x $net]} {
+            set to [dict get $line_x $net]
+            stack $to $yy via2
+        } else {
+            set to [dict get $tracks $net]
+            stack $to $yy via3
+        }
+        set left [expr {min($x, $to)}]
+        set right [expr {max($x, $to, $left + 0.2)}]
+        rect m3 [expr {$left - 0.15}] [expr {$yy - 0.15}] [expr {$right + 0.15}] [expr {$yy + 0.15}]
+    }
+
+    # ports
+    foreach net $ports {
+        if {[dict exists $line_x $net]} {
+            set x [dict get $line_x $net]
+            box values $x [expr {$height / 2.0}] $x [expr {$height / 2.0}]
+            label $net c m2
+        } else {
+            set x [dict get $tracks $net]
+            set yy [lindex [dict get $spans $net] 0]
+            box values $x $yy $x $yy
+            label $net c m4
+        }
+        port make
+    }
+    return $height
+}
+
+set precharge_height [block precharge {
+    {sg13_lv_pmos 0.30 0.13 BL PCH_N VDD}
+    {sg13_lv_pmos 0.30 0.13 BLB PCH_N VDD}
+    {sg13_lv_pmos 0.30 0.13 BL PCH_N BLB}
+} {BL BLB PCH_N VDD}]
+select top cell
+puts "precharge [box values]"
+gds write $out/precharge.gds
+
+# The input pair is split in two fingers each, in the order A B B A, so that a gradient along the
+# column shifts both devices alike.
+set sense_height [block sense_amp {
+    {sg13_lv_nmos 0.50 0.13 TAIL SAE VSS}
+    {sg13_lv_nmos 1.00 0.26 X1 BL TAIL}
+    {sg13_lv_nmos 1.00 0.26 X2 BLB TAIL}
+    {sg13_lv_nmos 1.00 0.26 X2 BLB TAIL}
+    {sg13_lv_nmos 1.00 0.26 X1 BL TAIL}
+    {sg13_lv_nmos 1.00 0.40 OUT1 OUT2 X1}
+    {sg13_lv_nmos 1.00 0.40 OUT2 OUT1 X2}
+    {sg13_lv_pmos 0.30 0.13 X1 SAE VDD}
+    {sg13_lv_pmos 0.30 0.13 X2 SAE VDD}
+    {sg13_lv_pmos 0.30 0.13 OUT1 SAE VDD}
+    {sg13_lv_pmos 0.30 0.13 OUT2 SAE VDD}
+    {sg13_lv_pmos 0.60 0.20 OUT1 OUT2 VDD}
+    {sg13_lv_pmos 0.60 0.20 OUT2 OUT1 VDD}
+    {sg13_lv_pmos 0.30 0.20 S OUT1 VDD}
+    {sg13_lv_pmos 0.30 0.20 R OUT2 VDD}
+    {sg13_lv_pmos 0.30 0.20 S R VDD}
+    {sg13_lv_pmos 0.30 0.20 R S VDD}
+    {sg13_lv_pmos 0.60 0.13 Q R VDD}
+    {sg13_lv_nmos 0.30 0.13 S1 OUT1 VSS}
+    {sg13_lv_nmos 0.30 0.13 S R S1}
+    {sg13_lv_nmos 0.30 0.13 R1 OUT2 VSS}
+    {sg13_lv_nmos 0.30 0.13 R S R1}
+    {sg13_lv_nmos 0.30 0.13 Q R VSS}
+} {BL BLB SAE Q VDD VSS}]
+select top cell
+puts "sense_amp [box values]"
+gds write $out/sense_amp.gds
+
+# Each two-finger device of the schematic is drawn as two slots in parallel.
+set driver_height [block write_driver_devices {
+    {sg13_lv_nmos 2.00 0.13 NEG CLAMP VSS}
+    {sg13_lv_nmos 1.80 0.13 NL DINB NEG}
+    {sg13_lv_nmos 0.60 0.13 NL CLR NEG}
+    {sg13_lv_nmos 0.45 0.13 BL WE NL}
+    {sg13_lv_nmos 0.45 0.13 BL WE NL}
+    {sg13_lv_nmos 1.80 0.13 NR DIN NEG}
+    {sg13_lv_nmos 0.60 0.13 NR CLR NEG}
+    {sg13_lv_nmos 0.45 0.13 BLB WE NR}
+    {sg13_lv_nmos 0.45 0.13 BLB WE NR}
+    {sg13_lv_nmos 0.30 0.13 DINB DIN VSS}
+    {sg13_lv_pmos 0.30 0.13 DINB DIN VDD}
+    {sg13_lv_pmos 1.80 0.13 HL DINB VDD}
+    {sg13_lv_pmos 0.45 0.13 BL HOLD_N HL}
+    {sg13_lv_pmos 0.45 0.13 BL HOLD_N HL}
+    {sg13_lv_pmos 1.80 0.13 HR DIN VDD}
+    {sg13_lv_pmos 0.45 0.13 BLB HOLD_N HR}
+    {sg13_lv_pmos 0.45 0.13 BLB HOLD_N HR}
+} {BL BLB DIN WE CLR HOLD_N CLAMP NEG VDD VSS}]
+select top cell
+puts "write_driver_devices [box values]"
+gds write $out/write_driver_devices.gds
+
+quit -noprompt
