@@ -10,7 +10,7 @@ LOGIC_TESTS = tests/logic/core_stub.sv tests/logic/tb_ctrl.sv
 
 .PHONY: setup all logic layout layout-png test test-python test-logic march signoff clean
 
-all: logic build/logic_tests.vvp
+all: logic build/logic_tests.vvp layout
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -45,6 +45,7 @@ MAGIC_RC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 layout: build/layout/column.gds
 
 build/layout/column.gds: layout/column.tcl | build
+	rm -f build/layout/*.gds
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/column.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	test -s build/layout/bitcell.gds && test -s $@
 

@@ -31,6 +31,20 @@ proc stack {x y cuts} {
     }
 }
 
+# A port label on a patch of metal in the cell being drawn, over a line or pad of a subcell
+proc pin {net layer x y {horizontal 0}} {
+    if {$layer eq "m2"} {
+        rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    } elseif {$horizontal} {
+        rect $layer [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+    } else {
+        rect $layer [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
+    }
+    box values $x $y $x $y
+    label $net c $layer
+    port make
+}
+
 # A generated device cell, with its terminals' pad centres measured from a labelled twin
 proc device {kind args} {
     set params [list nf 1 guard 0 viasrc 0 viadrn 0 viagate 0 gate_to_polycont 0.30 {*}$args]
@@ -275,6 +289,8 @@ proc block {name devices ports} {
     foreach entry [lsort -real -index 0 $order] {
         set net [lindex $entry 1]
         lassign [dict get $spans $net] lo hi
+        set hi [expr {max($hi, $lo + 0.42)}]
+        dict set spans $net [list $lo $hi]
         set chosen -1
         for {set i 0} {$i < [llength $track_x]} {incr i} {
             if {[lindex $free $i] < $lo - 0.6} { set chosen $i; break }
@@ -302,18 +318,19 @@ proc block {name devices ports} {
     }
 
     # ports
+    set ::tracks($name) $tracks
+    set ::ports($name) {}
     foreach net $ports {
         if {[dict exists $line_x $net]} {
-            set x [dict get $line_x $net]
-            box values $x [expr {$height / 2.0}] $x [expr {$height / 2.0}]
-            label $net c m2
+            set where [list m2 [dict get $line_x $net] [expr {$height / 2.0}]]
         } else {
-            set x [dict get $tracks $net]
-            set yy [lindex [dict get $spans $net] 0]
-            box values $x $yy $x $yy
-            label $net c m4
+            set where [list m4 [dict get $tracks $net] [lindex [dict get $spans $net] 0]]
         }
+        lassign $where layer x yy
+        box values $x $yy $x $yy
+        label $net c $layer
         port make
+        dict set ::ports($name) $net $where
     }
     return $height
 }
@@ -378,8 +395,129 @@ set driver_height [block write_driver_devices {
     {sg13_lv_pmos 0.45 0.13 BLB HOLD_N HR}
     {sg13_lv_pmos 0.45 0.13 BLB HOLD_N HR}
 } {BL BLB DIN WE CLR HOLD_N CLAMP NEG VDD VSS}]
+
+# Write driver with its capacitor bank
+#
+# The bank is a column of 2 x 2 um MIM units below the driver's devices, in the order
+# D 2 1 2 0 2 1 2 D by plate line, so that each code's units share one centroid. A dummy at each end
+# has both plates on NEG, which LVS drops as a shorted device. One TopMetal1 spine joins the top
+# plates on NEG, and Metal4 tracks reach each bottom plate through Via4 outside the MIM. The fixed
+# load below is the schematic's 3 um strip. Its bottom plate, with the generator's 0.6 um
+# margin on each side, is 4.2 um wide and overhangs the column pitch by 0.075 um each side.
+
+set unit [magic::gencell_makecell sg13g2::cap_cmim w 2 l 2 doports 0]
+set load [magic::gencell_makecell sg13g2::cap_cmim w 3 l 38 doports 0]
+cellname create write_driver
+load write_driver
+set ::drawing write_driver
+
+set unit_pitch 3.45
+set load_height 39.2
+set neg_x [dict get $::tracks(write_driver_devices) NEG]
+set track_x [dict create NEG 3.25 PLATE0 0.75 PLATE1 1.25 PLATE2 1.75]
+
+# units, top down, with the NEG pad above the top dummy
+set units {NEG PLATE2 PLATE1 PLATE2 PLATE0 PLATE2 PLATE1 PLATE2 NEG}
+set bank_top [expr {$load_height + 0.6 + [llength $units] * $unit_pitch + 1.2}]
+set pad_y [expr {$bank_top - 0.6}]
+rect m5 0.425 [expr {$pad_y - 1.0}] 3.625 [expr {$pad_y + 0.5}]
+rect via5 [expr {$mid - 0.31}] [expr {$pad_y - 0.31}] [expr {$mid + 0.31}] [expr {$pad_y + 0.31}]
+rect m6 [expr {$mid - 0.82}] [expr {$pad_y - 0.82}] [expr {$mid + 0.82}] [expr {$pad_y + 0.82}]
+stack 3.25 $pad_y via4
+
+# NEG over to the driver's own track
+rect m4 [expr {min($neg_x, 3.25) - 0.1}] [expr {$pad_y - 0.1}] [expr {max($neg_x, 3.25) + 0.1}] [expr {$pad_y + 0.1}]
+rect m4 [expr {$neg_x - 0.1}] [expr {$pad_y - 0.1}] [expr {$neg_x + 0.1}] $bank_top
+set y [expr {$bank_top - 1.2}]
+set lowest $y
+foreach net $units {
+    set centre [expr {$y - $unit_pitch / 2.0}]
+    getcell $unit child 0 0 parent $mid $centre
+    set via_y [expr {$centre - 1.3}]
+    stack [dict get $track_x $net] $via_y via4
+    set lowest $via_y
+    set y [expr {$y - $unit_pitch}]
+}
+rect m6 [expr {$mid - 0.82}] [expr {$y + 1.0}] [expr {$mid + 0.82}] $pad_y
+dict for {net x} $track_x {
+    rect m4 [expr {$x - 0.1}] [expr {$lowest - 0.15}] [expr {$x + 0.1}] [expr {$net eq "NEG" ? $pad_y : $pad_y - 0.7}]
+}
+
+# fixed load, bottom plate to the VSS line
+set load_centre [expr {$load_height / 2.0 + 0.3}]
+getcell $load child 0 0 parent $mid $load_centre
+rect m6 [expr {$mid - 0.82}] [expr {$load_centre}] [expr {$mid + 0.82}] [expr {$y + 1.5}]
+set vss_x [dict get $line_x VSS]
+stack $vss_x [expr {$load_height + 0.3 - 0.3}] {via2 via3 via4}
+rect m2 [expr {$vss_x - 0.15}] [expr {$load_height - 0.15}] [expr {$vss_x + 0.15}] $bank_top
+
+# driver devices above
+getcell write_driver_devices child 0 0 parent 0 $bank_top
+set ::ports(write_driver) {}
+dict for {net where} $::ports(write_driver_devices) {
+    if {$net eq "NEG"} continue
+    lassign $where layer x yy
+    dict set ::ports(write_driver) $net [list $layer $x [expr {$yy + $bank_top}]]
+}
+foreach net {PLATE0 PLATE1 PLATE2} {
+    dict set ::ports(write_driver) $net [list m4 [dict get $track_x $net] [expr {$pad_y - 1.0}]]
+}
+dict for {net where} $::ports(write_driver) {
+    pin $net {*}$where
+}
+set driver_height [expr {$bank_top + $driver_height}]
 select top cell
-puts "write_driver_devices [box values]"
-gds write $out/write_driver_devices.gds
+puts "write_driver [box values]"
+gds write $out/write_driver.gds
+
+# Column
+#
+# The write driver and bank sit at the bottom, then the sense amplifier and the precharge, and the
+# sixteen cells above them, row 0 nearest the periphery. Rows alternate in y so that neighbours share
+# their rails.
+
+cellname create column
+load column
+set ::drawing column
+
+set y 0
+foreach {block height} [list write_driver $driver_height sense_amp $sense_height precharge $precharge_height] {
+    getcell $block child 0 0 parent 0 $y
+    dict for {net where} $::ports($block) {
+        lassign $where layer x yy
+        dict set column_ports $net [list $layer $x [expr {$yy + $y}]]
+    }
+    set y [expr {$y + $height}]
+}
+
+set array_y [expr {$y + 1.0}]
+for {set row 0} {$row < 16} {incr row} {
+    if {$row % 2 == 0} {
+        getcell bitcell child 0 0 parent 0 [expr {$array_y + $row * $cell_height}]
+        set wl_y [expr {$array_y + $row * $cell_height + $ay}]
+    } else {
+        getcell bitcell v child 0 0 parent 0 [expr {$array_y + ($row + 1) * $cell_height}]
+        set wl_y [expr {$array_y + ($row + 1) * $cell_height - $ay}]
+    }
+    dict set column_ports WL$row [list m3 $mid $wl_y 1]
+}
+dict set column_ports VDDA [list m4 $strap_x [expr {$array_y + $cell_height}]]
+
+# bit-lines and VSS from the periphery into the array
+foreach net {BL BLB} {
+    set x [dict get $line_x $net]
+    rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$array_y + 0.1}]
+}
+set vss_x [dict get $line_x VSS]
+rect m2 [expr {$vss_x - 0.15}] [expr {$y - 0.1}] [expr {$vss_x + 0.15}] $array_y
+stack $vss_x $array_y via1
+
+set order {WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SAE WE CLR HOLD_N CLAMP PLATE0 PLATE1 PLATE2 DIN Q VDD VDDA VSS}
+foreach net $order {
+    pin $net {*}[dict get $column_ports $net]
+}
+select top cell
+puts "column [box values]"
+gds write $out/column.gds
 
 quit -noprompt

@@ -19,10 +19,6 @@ XC13 BL BLB WL13 VDDA VSS bitcell
 XC14 BL BLB WL14 VDDA VSS bitcell
 XC15 BL BLB WL15 VDDA VSS bitcell
 
-* bit-line wire, about 60 um of Metal2 over 16 cells and the periphery at 0.2 fF/um
-Cw_bl BL VSS 12f
-Cw_blb BLB VSS 12f
-
 XPRE BL BLB PCH_N VDD precharge
 XWD BL BLB DIN WE CLR HOLD_N CLAMP PLATE0 PLATE1 PLATE2 VDD VSS write_driver
 XSA BL BLB SAE Q VDD VSS sense_amp
