@@ -197,7 +197,8 @@ gds write $out/bitcell.gds
 # as Metal2 lines at fixed places, and the other nets take Metal4 tracks, a track shared by nets
 # whose spans do not overlap. Each slot has its own substrate or well tap beside the device.
 
-set line_x [dict create BL 0.26 VSS 2.77 VDD 3.28 BLB 3.79]
+# The supplies run near the middle, so that each bit-line has the same neighbours.
+set line_x [dict create BL 0.26 VSS 2.32 VDD 2.83 BLB 3.79]
 set track_x {0.25 0.75 1.25 1.75 2.25 2.75 3.25 3.75}
 set device_drain_x 0.90
 
@@ -240,12 +241,12 @@ proc block {name devices ports} {
         set tap_y [expr {($bottom + $top) / 2.0}]
         if {$kind eq "sg13_lv_pmos"} {
             set tap_x [dict get $line_x VDD]
-            rect nsd [expr {$tap_x - 0.2}] [expr {$tap_y - 0.3}] [expr {$tap_x + 0.2}] [expr {$tap_y + 0.3}]
+            rect nsd [expr {$tap_x - 0.15}] [expr {$tap_y - 0.4}] [expr {$tap_x + 0.15}] [expr {$tap_y + 0.4}]
             rect nsc [expr {$tap_x - 0.08}] [expr {$tap_y - 0.08}] [expr {$tap_x + 0.08}] [expr {$tap_y + 0.08}]
             lappend wells [list $bottom $top]
         } else {
             set tap_x [dict get $line_x VSS]
-            rect psd [expr {$tap_x - 0.2}] [expr {$tap_y - 0.3}] [expr {$tap_x + 0.2}] [expr {$tap_y + 0.3}]
+            rect psd [expr {$tap_x - 0.15}] [expr {$tap_y - 0.4}] [expr {$tap_x + 0.15}] [expr {$tap_y + 0.4}]
             rect psc [expr {$tap_x - 0.08}] [expr {$tap_y - 0.08}] [expr {$tap_x + 0.08}] [expr {$tap_y + 0.08}]
         }
         stack $tap_x $tap_y via1
@@ -503,14 +504,13 @@ for {set row 0} {$row < 16} {incr row} {
 }
 dict set column_ports VDDA [list m4 $strap_x [expr {$array_y + $cell_height}]]
 
-# bit-lines and VSS from the periphery into the array
+# bit-lines into the array, and VSS onto the rail straps of row 0
 foreach net {BL BLB} {
     set x [dict get $line_x $net]
     rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$array_y + 0.1}]
 }
 set vss_x [dict get $line_x VSS]
-rect m2 [expr {$vss_x - 0.15}] [expr {$y - 0.1}] [expr {$vss_x + 0.15}] $array_y
-stack $vss_x $array_y via1
+rect m2 [expr {$vss_x - 0.15}] [expr {$y - 0.1}] [expr {$vss_x + 0.15}] [expr {$array_y + 0.15}]
 
 set order {WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SAE WE CLR HOLD_N CLAMP PLATE0 PLATE1 PLATE2 DIN Q VDD VDDA VSS}
 foreach net $order {
