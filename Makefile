@@ -49,6 +49,10 @@ build/layout/column.gds: layout/column.tcl | build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/column.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	test -s build/layout/bitcell.gds && test -s $@
 
+# Picture of the drawn column for the documents; the PNG is committed
+layout-png: layout
+	$(PYTHON) python/layout_png.py build/layout/column.gds doc/column_layout.png
+
 signoff: all
 	signoff run signoff/tupnbl.toml
 
