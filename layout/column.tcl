@@ -51,7 +51,7 @@ proc device {kind args} {
     set probe [magic::gencell_makecell sg13g2::$kind {*}$params doports 1]
     set pads {}
     load $probe
-    foreach terminal {D S G} {
+    foreach terminal {D S G D0 S1 G0 G1} {
         if {[findlabel $terminal] eq ""} {
             set b [box values]
             dict set pads $terminal [lrange $b 0 1]
@@ -202,7 +202,7 @@ set line_x [dict create BL 0.26 VSS 2.32 VDD 2.83 BLB 3.79]
 set track_x {0.25 0.75 1.25 1.75 2.25 2.75 3.25 3.75}
 set device_drain_x 0.90
 
-# devices: {kind w l drain gate source}, bulk at VSS (nmos) or VDD (pmos)
+# devices: {kind w l drain gate source ?fingers?}, bulk at VSS (nmos) or VDD (pmos)
 proc block {name devices ports} {
     global cell_width line_x track_x device_drain_x
     cellname create $name
@@ -214,31 +214,61 @@ proc block {name devices ports} {
     set stubs {}
     set wells {}
     foreach spec $devices {
-        lassign $spec kind w l drain gate source
-        set dev [device $kind w $w l $l topc 1 botc 0]
-        lassign [dict get [lindex $dev 1] D] dx0 dy0
-        lassign [dict get [lindex $dev 1] G] gx0 gy0
+        lassign $spec kind w l drain gate source fingers
+        if {$fingers eq ""} { set fingers 1 }
+        set dev [device $kind w [expr {$w / $fingers}] l $l nf $fingers topc 1 botc 0]
+        set pads [lindex $dev 1]
+        if {$fingers == 1} {
+            lassign [dict get $pads D] dx0 dy0
+            lassign [dict get $pads G] gx0 gy0
+        } else {
+            lassign [dict get $pads D0] dx0 dy0
+            lassign [dict get $pads G0] gx0 gy0
+        }
         set active_top_rel [expr {$gy0 - 0.30}]
         set bottom $y
         set source_y [expr {$bottom + 0.70}]
         set drain_y [expr {$source_y - 0.55}]
         set active_bottom [expr {$source_y + 0.35}]
-        set origin_y [expr {$active_bottom + $w - $active_top_rel}]
+        set origin_y [expr {$active_bottom + $w / $fingers - $active_top_rel}]
         set origin_x [expr {$device_drain_x - $dx0}]
         place $dev $origin_x $origin_y
-        lassign [pad $dev D $origin_x $origin_y] dx dy
-        lassign [pad $dev S $origin_x $origin_y] sx sy
-        lassign [pad $dev G $origin_x $origin_y] gx gy
-        rect m1 [expr {$dx - 0.13}] [expr {$drain_y - 0.15}] [expr {$dx + 0.13}] $dy
-        rect m1 [expr {$sx - 0.13}] [expr {$source_y - 0.15}] [expr {$sx + 0.13}] $sy
-        foreach {x yy net} [list $dx $drain_y $drain $sx $source_y $source $gx $gy $gate] {
+        if {$fingers == 1} {
+            lassign [pad $dev D $origin_x $origin_y] dx dy
+            lassign [pad $dev S $origin_x $origin_y] sx sy
+            lassign [pad $dev G $origin_x $origin_y] gx gy
+            rect m1 [expr {$dx - 0.13}] [expr {$drain_y - 0.15}] [expr {$dx + 0.13}] $dy
+            rect m1 [expr {$sx - 0.13}] [expr {$source_y - 0.15}] [expr {$sx + 0.13}] $sy
+            set lower $drain
+            set upper $source
+            set top [expr {$gy + 0.15 + 0.25}]
+            set tap_y [expr {($bottom + $top) / 2.0}]
+        } else {
+            # Two fingers around a shared middle diffusion, which takes the drain net. The outer
+            # diffusions are joined below the device and the two gate contacts above it.
+            lassign [pad $dev D0 $origin_x $origin_y] dx dy
+            lassign [pad $dev S1 $origin_x $origin_y] sx sy
+            lassign [pad $dev G0 $origin_x $origin_y] gx gy
+            lassign [pad $dev G1 $origin_x $origin_y] g1x g1y
+            set rx [expr {2 * $sx - $dx}]
+            rect m1 [expr {$dx - 0.13}] [expr {$drain_y - 0.15}] [expr {$dx + 0.13}] $dy
+            rect m1 [expr {$rx - 0.13}] [expr {$drain_y - 0.15}] [expr {$rx + 0.13}] $dy
+            rect m1 [expr {$dx - 0.13}] [expr {$drain_y - 0.15}] [expr {$rx + 0.13}] [expr {$drain_y + 0.15}]
+            rect m1 [expr {$sx - 0.13}] [expr {$source_y - 0.15}] [expr {$sx + 0.13}] $sy
+            rect m1 [expr {$gx - 0.13}] [expr {$gy - 0.08}] [expr {$g1x + 0.13}] [expr {$gy + 0.08}]
+            set lower $source
+            set upper $drain
+
+            # The right finger reaches over to the tap's place, so the tap goes above the device.
+            set top [expr {$gy + 1.0}]
+            set tap_y [expr {$gy + 0.35}]
+        }
+        foreach {x yy net} [list $dx $drain_y $lower $sx $source_y $upper $gx $gy $gate] {
             stack $x $yy {via1 via2}
             lappend stubs [list $net $x $yy]
         }
-        set top [expr {$gy + 0.15 + 0.25}]
 
         # tap beside the device
-        set tap_y [expr {($bottom + $top) / 2.0}]
         if {$kind eq "sg13_lv_pmos"} {
             set tap_x [dict get $line_x VDD]
             rect nsd [expr {$tap_x - 0.15}] [expr {$tap_y - 0.4}] [expr {$tap_x + 0.15}] [expr {$tap_y + 0.4}]
@@ -376,25 +406,20 @@ select top cell
 puts "sense_amp [box values]"
 gds write $out/sense_amp.gds
 
-# Each two-finger device of the schematic is drawn as two slots in parallel.
 set driver_height [block write_driver_devices {
     {sg13_lv_nmos 2.00 0.13 NEG CLAMP VSS}
     {sg13_lv_nmos 1.80 0.13 NL DINB NEG}
     {sg13_lv_nmos 0.60 0.13 NL CLR NEG}
-    {sg13_lv_nmos 0.45 0.13 BL WE NL}
-    {sg13_lv_nmos 0.45 0.13 BL WE NL}
+    {sg13_lv_nmos 0.90 0.13 BL WE NL 2}
     {sg13_lv_nmos 1.80 0.13 NR DIN NEG}
     {sg13_lv_nmos 0.60 0.13 NR CLR NEG}
-    {sg13_lv_nmos 0.45 0.13 BLB WE NR}
-    {sg13_lv_nmos 0.45 0.13 BLB WE NR}
+    {sg13_lv_nmos 0.90 0.13 BLB WE NR 2}
     {sg13_lv_nmos 0.30 0.13 DINB DIN VSS}
     {sg13_lv_pmos 0.30 0.13 DINB DIN VDD}
     {sg13_lv_pmos 1.80 0.13 HL DINB VDD}
-    {sg13_lv_pmos 0.45 0.13 BL HOLD_N HL}
-    {sg13_lv_pmos 0.45 0.13 BL HOLD_N HL}
+    {sg13_lv_pmos 0.90 0.13 BL HOLD_N HL 2}
     {sg13_lv_pmos 1.80 0.13 HR DIN VDD}
-    {sg13_lv_pmos 0.45 0.13 BLB HOLD_N HR}
-    {sg13_lv_pmos 0.45 0.13 BLB HOLD_N HR}
+    {sg13_lv_pmos 0.90 0.13 BLB HOLD_N HR 2}
 } {BL BLB DIN WE CLR HOLD_N CLAMP NEG VDD VSS}]
 
 # Write driver with its capacitor bank

@@ -1,9 +1,9 @@
 * StrongARM sense amplifier with NAND set-reset latch
 .subckt sense_amp BL BLB SAE Q VDD VSS
 
-* input pair, 0.52 um2 each
-XMN1 X1 BL TAIL VSS sg13_lv_nmos w=2.0u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMN2 X2 BLB TAIL VSS sg13_lv_nmos w=2.0u l=0.26u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* input pair, 0.52 um2 each, drawn as two interdigitated 1 um fingers a device, hence the perimeters
+XMN1 X1 BL TAIL VSS sg13_lv_nmos w=2.0u l=0.26u as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XMN2 X2 BLB TAIL VSS sg13_lv_nmos w=2.0u l=0.26u as=0.68p ad=0.68p ps=5.36u pd=5.36u
 
 * tail, narrow so the input pair runs at low overdrive
 XMN0 TAIL SAE VSS VSS sg13_lv_nmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
