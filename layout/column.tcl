@@ -202,8 +202,9 @@ set line_x [dict create BL 0.26 VSS 2.32 VDD 2.83 BLB 3.79]
 set track_x {0.25 0.75 1.25 1.75 2.25 2.75 3.25 3.75}
 set device_drain_x 0.90
 
-# devices: {kind w l drain gate source ?fingers?}, bulk at VSS (nmos) or VDD (pmos)
-proc block {name devices ports} {
+# devices: {kind w l drain gate source ?fingers?}, bulk at VSS (nmos) or VDD (pmos). A block
+# on one side of the array ends its bit-lines at its last bit-line device: side is "below" or "above".
+proc block {name devices ports {side ""}} {
     global cell_width line_x track_x device_drain_x
     cellname create $name
     load $name
@@ -297,8 +298,17 @@ proc block {name devices ports} {
     }
 
     # lines through the block
+    set lines [dict create]
     dict for {net x} $line_x {
-        rect m2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $height
+        set lo 0
+        set hi $height
+        if {$net in {BL BLB} && $side ne ""} {
+            set ys [lmap stub $stubs {expr {[lindex $stub 0] eq $net ? [lindex $stub 2] : [continue]}}]
+            if {$side eq "below"} { set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] }
+            if {$side eq "above"} { set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.15}] }
+        }
+        rect m2 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
+        dict set lines $net [list $lo $hi]
     }
 
     # tracks, first fit by span
@@ -353,7 +363,8 @@ proc block {name devices ports} {
     set ::ports($name) {}
     foreach net $ports {
         if {[dict exists $line_x $net]} {
-            set where [list m2 [dict get $line_x $net] [expr {$height / 2.0}]]
+            lassign [dict get $lines $net] lo hi
+            set where [list m2 [dict get $line_x $net] [expr {($lo + $hi) / 2.0}]]
         } else {
             set where [list m4 [dict get $tracks $net] [lindex [dict get $spans $net] 0]]
         }
@@ -378,11 +389,11 @@ gds write $out/precharge.gds
 # The input pair is split in two fingers each, in the order A B B A, so that a gradient along the
 # column shifts both devices alike.
 set sense_height [block sense_amp {
+    {sg13_lv_nmos 1.00 0.26 X1 BL TAIL}
+    {sg13_lv_nmos 1.00 0.26 X2 BLB TAIL}
+    {sg13_lv_nmos 1.00 0.26 X2 BLB TAIL}
+    {sg13_lv_nmos 1.00 0.26 X1 BL TAIL}
     {sg13_lv_nmos 0.50 0.13 TAIL SAE VSS}
-    {sg13_lv_nmos 1.00 0.26 X1 BL TAIL}
-    {sg13_lv_nmos 1.00 0.26 X2 BLB TAIL}
-    {sg13_lv_nmos 1.00 0.26 X2 BLB TAIL}
-    {sg13_lv_nmos 1.00 0.26 X1 BL TAIL}
     {sg13_lv_nmos 1.00 0.40 OUT1 OUT2 X1}
     {sg13_lv_nmos 1.00 0.40 OUT2 OUT1 X2}
     {sg13_lv_pmos 0.30 0.13 X1 SAE VDD}
@@ -401,7 +412,7 @@ set sense_height [block sense_amp {
     {sg13_lv_nmos 0.30 0.13 R1 OUT2 VSS}
     {sg13_lv_nmos 0.30 0.13 R S R1}
     {sg13_lv_nmos 0.30 0.13 Q R VSS}
-} {BL BLB SAE Q VDD VSS}]
+} {BL BLB SAE Q VDD VSS} above]
 select top cell
 puts "sense_amp [box values]"
 gds write $out/sense_amp.gds
@@ -410,17 +421,17 @@ set driver_height [block write_driver_devices {
     {sg13_lv_nmos 2.00 0.13 NEG CLAMP VSS}
     {sg13_lv_nmos 1.80 0.13 NL DINB NEG}
     {sg13_lv_nmos 0.60 0.13 NL CLR NEG}
-    {sg13_lv_nmos 0.90 0.13 BL WE NL 2}
     {sg13_lv_nmos 1.80 0.13 NR DIN NEG}
     {sg13_lv_nmos 0.60 0.13 NR CLR NEG}
-    {sg13_lv_nmos 0.90 0.13 BLB WE NR 2}
     {sg13_lv_nmos 0.30 0.13 DINB DIN VSS}
     {sg13_lv_pmos 0.30 0.13 DINB DIN VDD}
     {sg13_lv_pmos 1.80 0.13 HL DINB VDD}
-    {sg13_lv_pmos 0.90 0.13 BL HOLD_N HL 2}
     {sg13_lv_pmos 1.80 0.13 HR DIN VDD}
+    {sg13_lv_pmos 0.90 0.13 BL HOLD_N HL 2}
     {sg13_lv_pmos 0.90 0.13 BLB HOLD_N HR 2}
-} {BL BLB DIN WE CLR HOLD_N CLAMP NEG VDD VSS}]
+    {sg13_lv_nmos 0.90 0.13 BL WE NL 2}
+    {sg13_lv_nmos 0.90 0.13 BLB WE NR 2}
+} {BL BLB DIN WE CLR HOLD_N CLAMP NEG VDD VSS} below]
 
 # Write driver with its capacitor bank
 #
@@ -498,25 +509,29 @@ gds write $out/write_driver.gds
 
 # Column
 #
-# The write driver and bank sit at the bottom, then the sense amplifier and the precharge, and the
-# sixteen cells above them, row 0 nearest the periphery. Rows alternate in y so that neighbours share
-# their rails.
+# The write driver and its bank sit at the bottom with the precharge above them, then the sixteen
+# cells, row 0 nearest the periphery, and the sense amplifier on top. Each bit-line then runs only
+# from the write driver's bit-line devices to the sense amplifier's input pair. Rows alternate in y
+# so that neighbours share their rails. VDD crosses the array in Metal5.
 
 cellname create column
 load column
 set ::drawing column
 
-set y 0
-foreach {block height} [list write_driver $driver_height sense_amp $sense_height precharge $precharge_height] {
+proc put {block y} {
+    global column_ports
     getcell $block child 0 0 parent 0 $y
     dict for {net where} $::ports($block) {
         lassign $where layer x yy
         dict set column_ports $net [list $layer $x [expr {$yy + $y}]]
     }
-    set y [expr {$y + $height}]
 }
 
-set array_y [expr {$y + 1.0}]
+put write_driver 0
+put precharge $driver_height
+set below_top [expr {$driver_height + $precharge_height}]
+
+set array_y [expr {$below_top + 1.0}]
 for {set row 0} {$row < 16} {incr row} {
     if {$row % 2 == 0} {
         getcell bitcell child 0 0 parent 0 [expr {$array_y + $row * $cell_height}]
@@ -527,15 +542,30 @@ for {set row 0} {$row < 16} {incr row} {
     }
     dict set column_ports WL$row [list m3 $mid $wl_y 1]
 }
+set array_top [expr {$array_y + 16 * $cell_height}]
+set above_y [expr {$array_top + 1.0}]
+put sense_amp $above_y
 dict set column_ports VDDA [list m4 $strap_x [expr {$array_y + $cell_height}]]
 
-# bit-lines into the array, and VSS onto the rail straps of row 0
+# bit-lines into the array, and VSS onto the rail straps of the end rows
 foreach net {BL BLB} {
     set x [dict get $line_x $net]
-    rect m2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$array_y + 0.1}]
+    rect m2 [expr {$x - 0.1}] [expr {$below_top - 0.1}] [expr {$x + 0.1}] [expr {$array_y + 0.1}]
+    rect m2 [expr {$x - 0.1}] [expr {$array_top - 0.1}] [expr {$x + 0.1}] [expr {$above_y + 0.1}]
 }
 set vss_x [dict get $line_x VSS]
-rect m2 [expr {$vss_x - 0.15}] [expr {$y - 0.1}] [expr {$vss_x + 0.15}] [expr {$array_y + 0.15}]
+rect m2 [expr {$vss_x - 0.15}] [expr {$below_top - 0.1}] [expr {$vss_x + 0.15}] [expr {$array_y + 0.15}]
+rect m2 [expr {$vss_x - 0.15}] [expr {$array_top - 0.15}] [expr {$vss_x + 0.15}] [expr {$above_y + 0.1}]
+
+# VDD over the array, from the gap below it to the gap above
+set vdd_x [dict get $line_x VDD]
+set low [expr {$array_y - 0.6}]
+set high [expr {$array_top + 0.6}]
+rect m2 [expr {$vdd_x - 0.15}] [expr {$below_top - 0.1}] [expr {$vdd_x + 0.15}] [expr {$low + 0.15}]
+rect m2 [expr {$vdd_x - 0.15}] [expr {$high - 0.15}] [expr {$vdd_x + 0.15}] [expr {$above_y + 0.1}]
+stack $vdd_x $low {via2 via3 via4}
+stack $vdd_x $high {via2 via3 via4}
+rect m5 [expr {$vdd_x - 0.15}] [expr {$low - 0.15}] [expr {$vdd_x + 0.15}] [expr {$high + 0.15}]
 
 set order {WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 PCH_N SAE WE CLR HOLD_N CLAMP PLATE0 PLATE1 PLATE2 DIN Q VDD VDDA VSS}
 foreach net $order {
