@@ -46,7 +46,7 @@ layout: build/layout/column.gds
 
 build/layout/column.gds: layout/column.tcl | build
 	rm -f build/layout/*.gds
-	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/column.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/column.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	test -s build/layout/bitcell.gds && test -s $@
 
 # Picture of the drawn column for the documents; the PNG is committed
