@@ -57,7 +57,7 @@ save v(puf_valid) v(ready) v(done) v(xcore.vdda)
 set xtrtol=7
 * Steps of 0.3 to 0.5 ns through the first clear access fail Newton, and ngspice does not recover at
 * any shorter step; a 0.2 ns maximum step runs the clear at every corner tried.
-* The SoC driver raises DONE once it has printed its figures; 5 us covers a calibration of about 24 cycles.
+* The SoC driver raises DONE once it has printed its figures; 5 us covers a calibration of about 60 cycles.
 stop when v(done) > 0.5
 tran 1n 5u 0 0.2n
 rusage traniter tranpoints

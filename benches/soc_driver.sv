@@ -22,7 +22,6 @@ module soc_driver (
 
     logic [15:0] response  [16];
     logic [15:0] flipped   [16];
-    logic [15:0] restored  [16];
     int          words;
     int          cycle;
     int          last_word_cycle;
@@ -77,19 +76,21 @@ module soc_driver (
         end
     end
 
-    task automatic write_rows(input bit complement);
+    // Every cell is written against its power-up state, the direction that its
+    // mismatch resists.
+    task automatic write_rows();
         for (int row = 0; row < 16; row++) begin
             @(negedge CLK);
             CEN <= 1'b0;
             WEN <= 1'b0;
             A <= row[3:0];
-            D <= complement ? ~response[row] : response[row];
+            D <= ~response[row];
         end
     endtask
 
     // Reads run back to back. Each word is taken on the rise that latches the
     // next read, while Q still holds the previous one.
-    task automatic read_rows(input bit complement);
+    task automatic read_rows();
         for (int step = 0; step <= 16; step++) begin
             @(negedge CLK);
             if (step < 16) begin
@@ -101,13 +102,10 @@ module soc_driver (
                 WEN <= 1'b1;
             end
             @(posedge CLK);
-            if (step > 0 && complement)
+            if (step > 0) begin
                 flipped[step - 1] = Q;
-            else if (step > 0)
-                restored[step - 1] = Q;
-            if (step > 0)
-                $display("progress %0.1f ns: row %0d read back as %h (%0s)", $realtime, step - 1, Q,
-                         complement ? "complement" : "response");
+                $display("progress %0.1f ns: row %0d read back as %h", $realtime, step - 1, Q);
+            end
         end
     endtask
 
@@ -141,16 +139,12 @@ module soc_driver (
         $display("cal_fail = %0d", CAL_FAIL);
 
         if (ready_seen && words == 16) begin
-            write_rows(1);
+            write_rows();
             $display("progress %0.1f ns: complement written", $realtime);
-            read_rows(1);
-            write_rows(0);
-            $display("progress %0.1f ns: response written back", $realtime);
-            read_rows(0);
-            // each row as read back, complement then original, so that a miss can be placed
+            read_rows();
             for (int row = 0; row < 16; row++) begin
-                cells_ok += count_ones(~(flipped[row] ^ ~response[row]) & ~(restored[row] ^ response[row]));
-                $display("read back row %0d: %h %h", row, flipped[row], restored[row]);
+                cells_ok += count_ones(~(flipped[row] ^ ~response[row]));
+                $display("read back row %0d: %h", row, flipped[row]);
             end
         end
         $display("cells_ok = %0d", cells_ok);

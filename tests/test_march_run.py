@@ -17,7 +17,7 @@ def write_run(folder, name, text):
 
 
 def full_log(**changes):
-    readback = [f"read back row {row}: {~word & 0xFFFF:04x} {word:04x}" for row, word in enumerate(WORDS)]
+    readback = [f"read back row {row}: {~word & 0xFFFF:04x}" for row, word in enumerate(WORDS)]
     return "\n".join(PROGRESS + [make_log(WORDS, **changes)] + readback) + "\n"
 
 
