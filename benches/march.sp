@@ -73,6 +73,15 @@ foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 
+* every cell at the end, after the response was written back
+let t_restored = t_end - 1n
+foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let cell_diff = v(xcore.xarr.xcol{$c}.xc{$r}.q) - v(xcore.xarr.xcol{$c}.xc{$r}.qb)
+    meas tran end_{$r}_{$c} find cell_diff at=$&t_restored
+  end
+end
+
 * bit-line low in memory mode, at the calibrated code
 meas tran t_ready when v(ready)=$&vhalf rise=1
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15

@@ -1,4 +1,4 @@
-"""Figures of the march run: the power-up response against the cells' settled states, and the bit-line low."""
+"""Figures of the march run: the power-up response against the cells' settled states and their end states, and the bit-line low."""
 
 import os
 import re
@@ -37,17 +37,18 @@ def parse(text):
             try:
                 values[match[1]] = float(match[2])
             except ValueError:
-                if match[1].startswith(("cell_", "blmin_")) or match[1] in ("cal_cycles", "cells_ok", "cal_fail", "march_done"):
+                if match[1].startswith(("cell_", "end_", "blmin_")) or match[1] in ("cal_cycles", "cells_ok", "cal_fail", "march_done"):
                     raise MarchError(f"unreadable value in: {line.strip()}") from None
     if sorted(response) != list(range(ROWS)):
         raise MarchError(f"the log holds {len(response)} of {ROWS} response rows")
-    cells = {}
+    cells, ends = {}, {}
     for row in range(ROWS):
         for column in range(COLUMNS):
-            name = f"cell_{row}_{column}"
-            if name not in values:
-                raise MarchError(f"no settled state for row {row}, column {column}")
-            cells[row, column] = values[name]
+            for prefix, states, what in (("cell", cells, "settled"), ("end", ends, "end")):
+                name = f"{prefix}_{row}_{column}"
+                if name not in values:
+                    raise MarchError(f"no {what} state for row {row}, column {column}")
+                states[row, column] = values[name]
     minima = [value for name, value in values.items() if name.startswith("blmin_")]
     if len(minima) != 2 * COLUMNS:
         raise MarchError(f"expected {2 * COLUMNS} bit-line minima, found {len(minima)}")
@@ -57,7 +58,7 @@ def parse(text):
     if len(iterations) != 1:
         raise MarchError(f"expected one transient iteration count, found {len(iterations)}")
     values["iterations"] = iterations[0]
-    return response, cells, minima, values
+    return response, cells, ends, minima, values
 
 
 def response_errors(response, cells):
@@ -71,11 +72,13 @@ def response_errors(response, cells):
 
 
 def figures(text):
-    response, cells, minima, values = parse(text)
+    response, cells, ends, minima, values = parse(text)
     wrong = response_errors(response, cells)
-    function_ok = (not wrong and values["march_done"] == 1 and values["cal_fail"] == 0
+    # the response written back: every cell must end in its power-up state
+    not_restored = response_errors(response, ends)
+    function_ok = (not wrong and not not_restored and values["march_done"] == 1 and values["cal_fail"] == 0
                    and values["cal_cycles"] <= 64 and values["cells_ok"] == ROWS * COLUMNS)
-    return {"puf_read_ok": int(not wrong), "puf_read_errors": len(wrong),
+    return {"puf_read_ok": int(not wrong), "puf_read_errors": len(wrong), "restore_errors": len(not_restored),
             "bl_low_mv": 1000.0 * min(minima), "function_ok": int(function_ok),
             "iterations": values["iterations"]}
 

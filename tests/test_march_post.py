@@ -8,7 +8,7 @@ import march_post  # noqa: E402
 
 
 def make_log(words, flip=None, minima=None, cal_fail=0, cells_ok=256, cal_cycles=20, unsettled=None,
-             iterations=("Transient iterations = 61234",)):
+             iterations=("Transient iterations = 61234",), end_flip=None):
     lines = [f"response row {row}: {word:04x}" for row, word in enumerate(words)]
     for row, word in enumerate(words):
         for column in range(16):
@@ -18,6 +18,10 @@ def make_log(words, flip=None, minima=None, cal_fail=0, cells_ok=256, cal_cycles
             if unsettled == (row, column):
                 state = 0.02
             lines.append(f"cell_{row}_{column}          =  {state:e}")
+    for row, word in enumerate(words):
+        for column in range(16):
+            state = 1.2 if (word >> column) & 1 else -1.2
+            lines.append(f"end_{row}_{column}           =  {-state if end_flip == (row, column) else state:e}")
     minima = minima or [-0.12] * 32
     for index, value in enumerate(minima):
         # as ngspice prints a min measure, with its time
@@ -32,13 +36,18 @@ WORDS = [(0x1234 * (row + 1)) & 0xFFFF for row in range(16)]
 
 def test_known_good_run():
     found = march_post.figures(make_log(WORDS))
-    assert found == {"puf_read_ok": 1, "puf_read_errors": 0, "bl_low_mv": pytest.approx(-120.0), "function_ok": 1,
-                     "iterations": 61234}
+    assert found == {"puf_read_ok": 1, "puf_read_errors": 0, "restore_errors": 0, "bl_low_mv": pytest.approx(-120.0),
+                     "function_ok": 1, "iterations": 61234}
 
 
 def test_one_wrong_bit_is_caught():
     found = march_post.figures(make_log(WORDS, flip=(5, 9)))
     assert found["puf_read_ok"] == 0 and found["puf_read_errors"] == 1 and found["function_ok"] == 0
+
+
+def test_cell_not_written_back_is_caught():
+    found = march_post.figures(make_log(WORDS, end_flip=(15, 0)))
+    assert found["restore_errors"] == 1 and found["function_ok"] == 0 and found["puf_read_ok"] == 1
 
 
 def test_bit_order_is_column_order():
@@ -69,6 +78,8 @@ def test_missing_parts_fail():
         march_post.figures(log.replace("response row 7:", "response rowx 7:"))
     with pytest.raises(march_post.MarchError):
         march_post.figures(log.replace("cell_3_3 ", "cellx_3_3 "))
+    with pytest.raises(march_post.MarchError):
+        march_post.figures(log.replace("end_12_4 ", "endx_12_4 "))
     with pytest.raises(march_post.MarchError):
         march_post.figures(log.replace("cells_ok = 256", ""))
     with pytest.raises(march_post.MarchError):
