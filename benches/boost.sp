@@ -1,5 +1,4 @@
 boost, NEG low at each of the eight bank codes with the shared bank driver on its 17 banks
-.include spice/column.sp
 
 Vdd vdd 0 {vdd}
 Vdda vdda 0 {vdd}
@@ -116,26 +115,26 @@ XPRER blr blbr pch_n vdd precharge
 Cw_blr blr 0 20f
 Cw_blbr blbr 0 20f
 
-.ic v(xcol.xc0.q)={vdd} v(xcol.xc0.qb)=0
-+ v(xcol.xc1.q)={vdd} v(xcol.xc1.qb)=0
-+ v(xcol.xc2.q)={vdd} v(xcol.xc2.qb)=0
-+ v(xcol.xc3.q)={vdd} v(xcol.xc3.qb)=0
-+ v(xcol.xc4.q)={vdd} v(xcol.xc4.qb)=0
-+ v(xcol.xc5.q)={vdd} v(xcol.xc5.qb)=0
-+ v(xcol.xc6.q)={vdd} v(xcol.xc6.qb)=0
-+ v(xcol.xc7.q)={vdd} v(xcol.xc7.qb)=0
-+ v(xcol.xc8.q)={vdd} v(xcol.xc8.qb)=0
-+ v(xcol.xc9.q)={vdd} v(xcol.xc9.qb)=0
-+ v(xcol.xc10.q)={vdd} v(xcol.xc10.qb)=0
-+ v(xcol.xc11.q)={vdd} v(xcol.xc11.qb)=0
-+ v(xcol.xc12.q)={vdd} v(xcol.xc12.qb)=0
-+ v(xcol.xc13.q)={vdd} v(xcol.xc13.qb)=0
-+ v(xcol.xc14.q)={vdd} v(xcol.xc14.qb)=0
-+ v(xcol.xc15.q)={vdd} v(xcol.xc15.qb)=0
+.ic v(xcol.xc0_q)={vdd} v(xcol.xc0_qb)=0
++ v(xcol.xc1_q)={vdd} v(xcol.xc1_qb)=0
++ v(xcol.xc2_q)={vdd} v(xcol.xc2_qb)=0
++ v(xcol.xc3_q)={vdd} v(xcol.xc3_qb)=0
++ v(xcol.xc4_q)={vdd} v(xcol.xc4_qb)=0
++ v(xcol.xc5_q)={vdd} v(xcol.xc5_qb)=0
++ v(xcol.xc6_q)={vdd} v(xcol.xc6_qb)=0
++ v(xcol.xc7_q)={vdd} v(xcol.xc7_qb)=0
++ v(xcol.xc8_q)={vdd} v(xcol.xc8_qb)=0
++ v(xcol.xc9_q)={vdd} v(xcol.xc9_qb)=0
++ v(xcol.xc10_q)={vdd} v(xcol.xc10_qb)=0
++ v(xcol.xc11_q)={vdd} v(xcol.xc11_qb)=0
++ v(xcol.xc12_q)={vdd} v(xcol.xc12_qb)=0
++ v(xcol.xc13_q)={vdd} v(xcol.xc13_qb)=0
++ v(xcol.xc14_q)={vdd} v(xcol.xc14_qb)=0
++ v(xcol.xc15_q)={vdd} v(xcol.xc15_qb)=0
 
 .control
 set num_threads=1
-save v(vdd) v(xcol.xwd.neg) v(xcol.bl) v(xcol.blb) v(xcol.xc0.q) v(xcol.xc0.qb) v(plate0) v(plate1) v(plate2) v(clamp)
+save v(vdd) v(xcol.xwd_neg) v(xcol.bl) v(xcol.blb) v(xcol.xc0_q) v(xcol.xc0_qb) v(plate0) v(plate1) v(plate2) v(clamp)
 tran 10p 96n
 rusage all
 
@@ -145,7 +144,7 @@ let half = vecmax(v(vdd))/2
 foreach code 0 1 2 3 4 5 6 7
   let from = $code*12e-9 + 2.3e-9
   let to = $code*12e-9 + 5.0e-9
-  meas tran neg_$code MIN v(xcol.xwd.neg) from=$&from to=$&to
+  meas tran neg_$code MIN v(xcol.xwd_neg) from=$&from to=$&to
   let neg_mv_$code = 1000*neg_$code
   let neg_mv = neg_mv_$code
   echo "neg_mv_$code = $&neg_mv"
@@ -165,7 +164,7 @@ echo "release_lead_ns = $&release_lead_ns"
 let flips = 0
 foreach code 0 1 2 3 4 5 6 7
   let at = $code*12e-9 + 11e-9
-  meas tran cell_$code FIND v(xcol.xc0.q) AT=$&at
+  meas tran cell_$code FIND v(xcol.xc0_q) AT=$&at
   let wanted = 2*half*($code - 2*floor($code/2))
   let flips = flips + (abs(cell_$code - wanted) lt half)
 end

@@ -1,5 +1,4 @@
 * hold: inputs that change at the stated hold after CLK rise must not reach the core's latches
-.include spice/column.sp
 .include spice/replica_column.sp
 .include spice/array.sp
 .include spice/tupnbl_core.sp

@@ -1,5 +1,4 @@
 * march: start-up, power-up read, calibration, complement and original written to every row and read back
-.include spice/column.sp
 .include spice/replica_column.sp
 .include spice/array.sp
 .include spice/tupnbl_core.sp
@@ -49,7 +48,7 @@ set num_threads=1
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xcore.xarr.xcol{$c}.bl) v(xcore.xarr.xcol{$c}.blb)
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    save v(xcore.xarr.xcol{$c}.xc{$r}.q) v(xcore.xarr.xcol{$c}.xc{$r}.qb)
+    save v(xcore.xarr.xcol{$c}.xc{$r}_q) v(xcore.xarr.xcol{$c}.xc{$r}_qb)
   end
 end
 save v(puf_valid) v(ready) v(done) v(xcore.vdda)
@@ -68,7 +67,7 @@ meas tran t_valid when v(puf_valid)=$&vhalf rise=1
 let t_settled = t_valid - 25n
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let cell_diff = v(xcore.xarr.xcol{$c}.xc{$r}.q) - v(xcore.xarr.xcol{$c}.xc{$r}.qb)
+    let cell_diff = v(xcore.xarr.xcol{$c}.xc{$r}_q) - v(xcore.xarr.xcol{$c}.xc{$r}_qb)
     meas tran cell_{$r}_{$c} find cell_diff at=$&t_settled
   end
 end

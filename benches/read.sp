@@ -1,5 +1,4 @@
 * read: access time of the slowest row after two writes, core driven directly
-.include spice/column.sp
 .include spice/replica_column.sp
 .include spice/array.sp
 .include spice/tupnbl_core.sp
@@ -78,7 +77,8 @@ set num_threads=1
 * 3 sigma weak cell at row 15 of column 15, a stand-in
 * Its access and pull-down thresholds are raised by 2.5 of their own mismatch sigma, which at ss_cold
 * gives the 3 sigma low read current of the kit's mismatch model (23.3 uA against 29.2 uA over 500
-* fixed-seed draws). The names are the schematic's, so a drawn column must carry the same shift.
+* fixed-seed draws). The names are the schematic's. The bench's script points them at the devices of
+* the extracted column that connect alike, so keep them as they are.
 alter @n.xcore.xarr.xcol15.xc15.xmn1.nsg13_lv_nmos[delvto] = 0.0494
 alter @n.xcore.xarr.xcol15.xc15.xmn2.nsg13_lv_nmos[delvto] = 0.0494
 alter @n.xcore.xarr.xcol15.xc15.xmn3.nsg13_lv_nmos[delvto] = 0.0605

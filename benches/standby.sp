@@ -1,5 +1,4 @@
 * standby: idle current after a write, clock stopped, bit-lines precharged, wordlines low
-.include spice/column.sp
 .include spice/replica_column.sp
 .include spice/array.sp
 .include spice/tupnbl_core.sp

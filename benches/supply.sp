@@ -1,5 +1,4 @@
 * supply: average current with writes and reads alternating at 50 MHz
-.include spice/column.sp
 .include spice/replica_column.sp
 .include spice/array.sp
 .include spice/tupnbl_core.sp

@@ -1,6 +1,5 @@
 write margin, first boost codes that write the replica detector and every cell of an array column both ways
 .include spice/replica_column.sp
-.include spice/column.sp
 
 .param bit0=0 bit1=0 bit2=0
 
@@ -115,22 +114,22 @@ Cw_rq rq 0 3f
 Cw_q q 0 3f
 
 .ic v(xrep.q15)={vdd} v(xrep.qb15)=0
-+ v(xcol.xc0.q)={vdd} v(xcol.xc0.qb)=0
-+ v(xcol.xc1.q)={vdd} v(xcol.xc1.qb)=0
-+ v(xcol.xc2.q)={vdd} v(xcol.xc2.qb)=0
-+ v(xcol.xc3.q)={vdd} v(xcol.xc3.qb)=0
-+ v(xcol.xc4.q)={vdd} v(xcol.xc4.qb)=0
-+ v(xcol.xc5.q)={vdd} v(xcol.xc5.qb)=0
-+ v(xcol.xc6.q)={vdd} v(xcol.xc6.qb)=0
-+ v(xcol.xc7.q)={vdd} v(xcol.xc7.qb)=0
-+ v(xcol.xc8.q)={vdd} v(xcol.xc8.qb)=0
-+ v(xcol.xc9.q)={vdd} v(xcol.xc9.qb)=0
-+ v(xcol.xc10.q)={vdd} v(xcol.xc10.qb)=0
-+ v(xcol.xc11.q)={vdd} v(xcol.xc11.qb)=0
-+ v(xcol.xc12.q)={vdd} v(xcol.xc12.qb)=0
-+ v(xcol.xc13.q)={vdd} v(xcol.xc13.qb)=0
-+ v(xcol.xc14.q)={vdd} v(xcol.xc14.qb)=0
-+ v(xcol.xc15.q)={vdd} v(xcol.xc15.qb)=0
++ v(xcol.xc0_q)={vdd} v(xcol.xc0_qb)=0
++ v(xcol.xc1_q)={vdd} v(xcol.xc1_qb)=0
++ v(xcol.xc2_q)={vdd} v(xcol.xc2_qb)=0
++ v(xcol.xc3_q)={vdd} v(xcol.xc3_qb)=0
++ v(xcol.xc4_q)={vdd} v(xcol.xc4_qb)=0
++ v(xcol.xc5_q)={vdd} v(xcol.xc5_qb)=0
++ v(xcol.xc6_q)={vdd} v(xcol.xc6_qb)=0
++ v(xcol.xc7_q)={vdd} v(xcol.xc7_qb)=0
++ v(xcol.xc8_q)={vdd} v(xcol.xc8_qb)=0
++ v(xcol.xc9_q)={vdd} v(xcol.xc9_qb)=0
++ v(xcol.xc10_q)={vdd} v(xcol.xc10_qb)=0
++ v(xcol.xc11_q)={vdd} v(xcol.xc11_qb)=0
++ v(xcol.xc12_q)={vdd} v(xcol.xc12_qb)=0
++ v(xcol.xc13_q)={vdd} v(xcol.xc13_qb)=0
++ v(xcol.xc14_q)={vdd} v(xcol.xc14_qb)=0
++ v(xcol.xc15_q)={vdd} v(xcol.xc15_qb)=0
 
 .option method=gear reltol=1e-4
 .csparam top_v={vdd}
@@ -138,22 +137,22 @@ Cw_q q 0 3f
 set num_threads=1
 set top_v = "$&top_v"
 save v(vdd) v(rq) v(xrep.xwd.neg) v(xrep.bl) v(xrep.blb) v(xrep.q15) v(xrep.qb15)
-save v(xcol.xc0.q) v(xcol.xc0.qb)
-save v(xcol.xc1.q) v(xcol.xc1.qb)
-save v(xcol.xc2.q) v(xcol.xc2.qb)
-save v(xcol.xc3.q) v(xcol.xc3.qb)
-save v(xcol.xc4.q) v(xcol.xc4.qb)
-save v(xcol.xc5.q) v(xcol.xc5.qb)
-save v(xcol.xc6.q) v(xcol.xc6.qb)
-save v(xcol.xc7.q) v(xcol.xc7.qb)
-save v(xcol.xc8.q) v(xcol.xc8.qb)
-save v(xcol.xc9.q) v(xcol.xc9.qb)
-save v(xcol.xc10.q) v(xcol.xc10.qb)
-save v(xcol.xc11.q) v(xcol.xc11.qb)
-save v(xcol.xc12.q) v(xcol.xc12.qb)
-save v(xcol.xc13.q) v(xcol.xc13.qb)
-save v(xcol.xc14.q) v(xcol.xc14.qb)
-save v(xcol.xc15.q) v(xcol.xc15.qb)
+save v(xcol.xc0_q) v(xcol.xc0_qb)
+save v(xcol.xc1_q) v(xcol.xc1_qb)
+save v(xcol.xc2_q) v(xcol.xc2_qb)
+save v(xcol.xc3_q) v(xcol.xc3_qb)
+save v(xcol.xc4_q) v(xcol.xc4_qb)
+save v(xcol.xc5_q) v(xcol.xc5_qb)
+save v(xcol.xc6_q) v(xcol.xc6_qb)
+save v(xcol.xc7_q) v(xcol.xc7_qb)
+save v(xcol.xc8_q) v(xcol.xc8_qb)
+save v(xcol.xc9_q) v(xcol.xc9_qb)
+save v(xcol.xc10_q) v(xcol.xc10_qb)
+save v(xcol.xc11_q) v(xcol.xc11_qb)
+save v(xcol.xc12_q) v(xcol.xc12_qb)
+save v(xcol.xc13_q) v(xcol.xc13_qb)
+save v(xcol.xc14_q) v(xcol.xc14_qb)
+save v(xcol.xc15_q) v(xcol.xc15_qb)
 set replica_code = 8
 set array_code = 8
 set neg_low_mv = 0
@@ -227,37 +226,37 @@ foreach code 0 1 2 3 4 5 6 7
     let outside0 = 10 - 10*(time ge 348n)*(time le 355n)
     let outside1 = 10 - 10*(time ge 672n)*(time le 680n)
     let misses = 0
-    let cell = v(xcol.xc0.q) - v(xcol.xc0.qb)
+    let cell = v(xcol.xc0_q) - v(xcol.xc0_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc1.q) - v(xcol.xc1.qb)
+    let cell = v(xcol.xc1_q) - v(xcol.xc1_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc2.q) - v(xcol.xc2.qb)
+    let cell = v(xcol.xc2_q) - v(xcol.xc2_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc3.q) - v(xcol.xc3.qb)
+    let cell = v(xcol.xc3_q) - v(xcol.xc3_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc4.q) - v(xcol.xc4.qb)
+    let cell = v(xcol.xc4_q) - v(xcol.xc4_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc5.q) - v(xcol.xc5.qb)
+    let cell = v(xcol.xc5_q) - v(xcol.xc5_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc6.q) - v(xcol.xc6.qb)
+    let cell = v(xcol.xc6_q) - v(xcol.xc6_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc7.q) - v(xcol.xc7.qb)
+    let cell = v(xcol.xc7_q) - v(xcol.xc7_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc8.q) - v(xcol.xc8.qb)
+    let cell = v(xcol.xc8_q) - v(xcol.xc8_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc9.q) - v(xcol.xc9.qb)
+    let cell = v(xcol.xc9_q) - v(xcol.xc9_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc10.q) - v(xcol.xc10.qb)
+    let cell = v(xcol.xc10_q) - v(xcol.xc10_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc11.q) - v(xcol.xc11.qb)
+    let cell = v(xcol.xc11_q) - v(xcol.xc11_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc12.q) - v(xcol.xc12.qb)
+    let cell = v(xcol.xc12_q) - v(xcol.xc12_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc13.q) - v(xcol.xc13.qb)
+    let cell = v(xcol.xc13_q) - v(xcol.xc13_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc14.q) - v(xcol.xc14.qb)
+    let cell = v(xcol.xc14_q) - v(xcol.xc14_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
-    let cell = v(xcol.xc15.q) - v(xcol.xc15.qb)
+    let cell = v(xcol.xc15_q) - v(xcol.xc15_qb)
     let misses = misses + (vecmax(cell - outside0) gt 0) + (vecmin(cell + outside1) lt 0)
     echo "code $code array column missed $&misses of 32 writes"
     if misses eq 0

@@ -16,7 +16,7 @@ def text():
         for row in range(ROWS):
             q, qb = ("{vdd}", "0") if row % 2 else ("0", "{vdd}")
             cell = f"xcore.xarr.xcol{column}.xc{row}"
-            lines.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}")
+            lines.append(f".ic v({cell}_q)={q} v({cell}_qb)={qb}")
     for row in range(ROWS):
         q, qb = ("{vdd}", "0") if row % 2 else ("0", "{vdd}")
         lines.append(f".ic v(xcore.xarr.xrep.q{row})={q} v(xcore.xarr.xrep.qb{row})={qb}")

@@ -40,7 +40,7 @@ def deck(header, netlist, root, index):
         "* Gear at 1e-3 keeps the bits of the 1e-4 run in fewer iterations; trap or a longer step stops some draws early in the ramp",
         f".option method={METHOD} reltol={RELTOL} chgtol=1e-15",
         f".include {netlist}",
-        *(f".include {root}/spice/{block}.sp" for block in ("column", "replica_column", "array")),
+        *(f".include {root}/spice/{block}.sp" for block in ("replica_column", "array")),
         f".temp {temp}", f".param vdd={vdd}",
         "Vdd vdd 0 {vdd}",
         "Vclk clk_src 0 PULSE(0 {vdd} 10n 100p 100p 9.9n 20n)", "Rclk clk_src clk 200",
@@ -65,13 +65,13 @@ def deck(header, netlist, root, index):
     ]
     for column in range(COLUMNS):
         for row in range(ROWS):
-            lines.append(f"save v(xarr.xcol{column}.xc{row}.q) v(xarr.xcol{column}.xc{row}.qb)")
+            lines.append(f"save v(xarr.xcol{column}.xc{row}_q) v(xarr.xcol{column}.xc{row}_qb)")
     lines += [f"tran 1n {settled + 20}n 0 {MAX_STEP_NS}n", "rusage traniter tranpoints",
               f"meas tran rise10_{index} when v(vdda)={0.1 * vdd:.4f} rise=1",
               f"meas tran rise90_{index} when v(vdda)={0.9 * vdd:.4f} rise=1"]
     for column in range(COLUMNS):
         for row in range(ROWS):
-            lines += [f"let cell_diff = v(xarr.xcol{column}.xc{row}.q) - v(xarr.xcol{column}.xc{row}.qb)",
+            lines += [f"let cell_diff = v(xarr.xcol{column}.xc{row}_q) - v(xarr.xcol{column}.xc{row}_qb)",
                       f"meas tran s{index}_{row}_{column} find cell_diff at={settled}n"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
