@@ -76,7 +76,7 @@ end
 let t_restored = t_end - 1n
 foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let cell_diff = v(xcore.xarr.xcol{$c}.xc{$r}.q) - v(xcore.xarr.xcol{$c}.xc{$r}.qb)
+    let cell_diff = v(xcore.xarr.xcol{$c}.xc{$r}_q) - v(xcore.xarr.xcol{$c}.xc{$r}_qb)
     meas tran end_{$r}_{$c} find cell_diff at=$&t_restored
   end
 end
