@@ -430,3 +430,49 @@ because it always writes the complement of RQ. Junctions at -250 mV leak at most
 Unselected cells on a boosted bit-line see negligible leakage, because high codes occur only cold. A cell
 left metastable by the ramp resolves in about 40 ns. The handshake on CLK fall and rise and the read
 timing close with margin.
+
+Findings of the review of the march's memory passes
+---------------------------------------------------
+
+The march first wrote the complement of the response into every row, read it back, then wrote the
+response back and read it again. To save CPU the second read pass was to go, and the change was reviewed
+against the specification and the plan alone. The march now writes the complement, reads it back, writes
+the response back into every row and checks every cell's storage nodes at the end instead of reading them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 26 32
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and status
+   * - R27
+     - Dropping a pass does not close the march's budget. About half of the 175,000 iterations at tt fall
+       in the VDDA ramp, already above the 80,000 of the budget, so the march stays over it with or
+       without the second pass.
+     - Serious
+     - Take the saving only where no check is lost, and cut the cost where it lies (the ramp, and the
+       devices and edges of each access).
+     - Open. The read pass is replaced by a check of the cells in the simulator, about 16 of the 64
+       accesses. The ramp's cost is measured (Design failures, "Ramp cost unchanged by a slower feeder
+       or a buffered clock"), and march_iterations stays pending.
+   * - R28
+     - With one pass every cell is written only towards the complement of its power-up state. A column
+       whose 16 cells all powered up to 1 never writes a 1, so a DIN latch stuck low in that column
+       passes, and half of the array's 512 write draws go unshown.
+     - Serious
+     - Write the response back into every row, so every DIN latch, driver and cell carries both values,
+       and check all 256 storage nodes after it.
+     - Built. The march prints restore_errors, the cells whose end state differs from their power-up
+       state, and function_ok needs none. A planted DIN fault aimed at the march is not in the
+       configuration, because a march cannot finish inside CI's time.
+   * - R29
+     - An address bit ignored by the predecoder makes addresses 8 to 15 open rows 0 to 7. Both passes
+       then write and read the same physical rows under both addresses and match.
+     - Serious
+     - Compare each power-up word with the storage nodes of its own row, sampled before that row is read.
+     - Built before this review. puf_read_ok compares the 256 response bits with the cells' settled
+       states taken 25 ns before the power-up read opens row 0, so a word read from the wrong row fails
+       unless two rows hold the same 16 bits. No planted address fault runs, for the same reason as R28.
