@@ -8,7 +8,7 @@ IVFLAGS = -g2012
 RTL = rtl/tupnbl_ctrl.sv rtl/tupnbl_cal.sv rtl/tupnbl_clock_gate.sv
 LOGIC_TESTS = tests/logic/core_stub.sv tests/logic/tb_ctrl.sv
 
-.PHONY: setup all logic test test-python test-logic march signoff clean
+.PHONY: setup all logic test test-python test-logic march crossings signoff clean
 
 all: logic build/logic_tests.vvp
 
@@ -38,6 +38,11 @@ test-logic: build/logic_tests.vvp
 march: logic
 	sed '/^name = "march"$$/,/^minutes/ s/^minutes = .*/minutes = 300/' signoff/tupnbl.toml > build/march.toml
 	$(PYTHON) python/march_run.py build/march.toml
+
+# Shortest bench of each block at the supply, temperature and passive crossings that the
+# configured corners leave out, up to three at once. Too long for CI; figures in build/crossings.
+crossings:
+	JOBS=3 sh crossings/run.sh crossings/runs.txt
 
 signoff: all
 	signoff run signoff/tupnbl.toml
