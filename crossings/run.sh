@@ -18,6 +18,11 @@ one() {
         echo "# $* ($(date -u '+%Y-%m-%d %H:%M UTC'))"
         "$@" 2>&1
         echo "# exit $?"
+        for log in "$out/$name"/spec/*/*/run.log; do
+            [ -f "$log" ] || continue
+            grep -h '^Transient iterations' "$log" |
+                sed "s|^|# $(basename "$(dirname "$log")"): |"
+        done
     } > "$out/$name.log"
     cat "$out/$name.log"
 }
