@@ -20,7 +20,7 @@ one() {
         echo "# exit $?"
         for log in "$out/$name"/spec/*/*/run.log; do
             [ -f "$log" ] || continue
-            grep -h '^Transient iterations' "$log" |
+            grep -h '^Transient iterations =' "$log" |
                 sed "s|^|# $(basename "$(dirname "$log")"): |"
         done
     } > "$out/$name.log"
