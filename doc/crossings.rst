@@ -96,13 +96,14 @@ Results
 Every figure below comes from the schematic at commit 7829e2b (hand-written SPICE with junction areas and
 estimated wire loads), run with ``signoff sim crossings/tupnbl_crossings.toml BENCH --corner CORNER -j 1``,
 adding ``--samples N`` where the table gives samples (samples 1 to N, the configuration's fixed seeds), on
-2026-12-24 between 15:44 and 17:10 UTC. The Run column gives each run's start. A worst figure over samples
-names its sample. Newton iterations are given where the bench prints them (``rusage`` after ``tran``).
+2026-12-24. The restart figures come from the bench with its steps held to 1 ns (below). The Run column
+gives each run's start in UTC. A worst figure over samples names its sample. Newton iterations are given
+where the bench prints them (``rusage`` after ``tran``).
 
-Every block works at every crossing, and every row is met except two. The restart bench misses
-``warm_restart`` at ss_cold_high on one sample, from a time step that lands a cell in the wrong state
-rather than from the circuit (below). The supply current at ff_passives_slow is over the 90 uA that the
-specification sets at the typical corner only.
+Every block works at every crossing, and every row is met there except the supply current at
+ff_passives_slow, which is over the 90 uA that the specification sets at the typical corner only. The
+restart bench first missed ``warm_restart`` at ss_cold_high on one sample, from a time step that landed a
+cell in the wrong state rather than from the circuit, and the bench was mended (below).
 
 The smallest margins are the sense split at ss_passives_fast (166.3 mV against 150 mV, close to the
 169.7 mV of sf_cold) and the standby current at ff_passives_slow (0.90 uA, as at ff_hot). The write
@@ -171,10 +172,10 @@ ss_cold_high
      - 2026-12-24 15:53
    * - restart
      - warm_restart (restart.restart_flips)
-     - 1 cells (sample 1; 2 samples 0 to 1)
+     - 0 cells (sample 1; 2 samples 0 to 0)
      - none
-     - missed
-     - 2026-12-24 15:47, 2 samples, 120,909 and 119,149 iterations
+     - met
+     - 2026-12-24 17:17, 2 samples, 125,309 and 124,047 iterations
    * - 
      - clear_excess (restart.excess_mv)
      - 96.11 mV (sample 1; 2 samples 94.96 to 96.11)
@@ -259,7 +260,7 @@ ff_hot_low
      - 0 cells (sample 1; 2 samples 0 to 0)
      - none
      - met
-     - 2026-12-24 15:47, 2 samples, 111,858 and 111,694 iterations
+     - 2026-12-24 17:23, 2 samples, 116,309 and 116,323 iterations
    * - 
      - clear_excess (restart.excess_mv)
      - 63.71 mV (sample 1; 2 samples 63.12 to 63.71)
@@ -350,7 +351,7 @@ ss_passives_fast
      - 0 cells (sample 1; 2 samples 0 to 0)
      - none
      - met
-     - 2026-12-24 15:50, 2 samples, 124,798 and 121,177 iterations
+     - 2026-12-24 17:17, 2 samples, 127,553 and 124,168 iterations
    * - 
      - clear_excess (restart.excess_mv)
      - 94.37 mV (sample 1; 2 samples 92.08 to 94.37)
@@ -435,10 +436,10 @@ ff_passives_slow
      - 0 cells (sample 1; 2 samples 0 to 0)
      - none
      - met
-     - 2026-12-24 15:52, 2 samples, 112,115 and 112,455 iterations
+     - 2026-12-24 17:29, 2 samples, 117,512 and 118,163 iterations
    * - 
      - clear_excess (restart.excess_mv)
-     - 67.32 mV (sample 1; 2 samples 63.61 to 67.32)
+     - 65.19 mV (sample 1; 2 samples 63.61 to 65.19)
      - 300 mV or less
      - met
      - 
@@ -461,67 +462,100 @@ ff_passives_slow
      - missed
      - 2026-12-24 16:51, 26,003 iterations
 
-
 Restart at ss_cold_high
 -----------------------
 
-On sample 1 the cell of row 6 woke in the opposite state after the complement was written and the array
+The first restart run at ss_cold_high missed ``warm_restart`` on sample 1 (the bench then held its steps
+to 2 ns). The cell of row 6 woke in the opposite state after the complement was written and the array
 cleared and ramped again, although its split after the clear had moved by less than 1e-7 mV. The same
-deck with every cell written to its own state (no complement) kept that cell's state. The waveforms show
-that the written data is not what decides it. Both runs follow the same path through the second ramp to
-within 0.5 mV, and at VDDA = 0.70 V the cell stands at q = 447 mV and qb = 199 mV, regenerating towards q.
-In the complement run the next time step is 1.52 ns long and lands on q = 24 mV and qb = 652 mV, and the
-run goes on from there. A cell with a 250 mV split cannot turn over in 1.5 ns. A storage node holds about
-1 fC, below the default charge floor of the truncation check, so nothing cut that step. The run without
-the complement took shorter steps at the same point and kept the state.
+deck with every cell written to its own state (no complement) kept that cell's state, yet the written data
+is not what decides it. Both runs follow the same path through the second ramp to within 0.5 mV, and at
+VDDA = 0.70 V the cell stands at q = 447 mV and qb = 199 mV, regenerating towards q. In the complement run
+the next time step is 1.52 ns long and lands on q = 24 mV and qb = 652 mV, and the run goes on from there.
+A cell with a 250 mV split cannot turn over in 1.5 ns. A storage node of roughly 1 fF at 0.7 V holds under 1 fC,
+far below the truncation check's default charge floor (chgtol, 1e-14 C), so nothing cut that step. The run without the complement happened to
+take shorter steps there.
 
-We tried the restart bench at ``chgtol=1e-15``, as the puf bench runs. The same sample then kept every
-cell's state:
+Fix: the restart bench holds its steps to 1 ns. The same sample's deck with only that change (and waveform output) keeps every
+cell's state, in 125,309 iterations against 120,909 (ss_cold_high sample 1, run directly, 2026-12-24).
+A charge floor of ``chgtol=1e-15`` (as the puf bench runs) also kept the state, but it doubled the
+iterations (233,471) and stopped ss_passives_fast sample 1 at 4.525 us with "timestep too small" on the
+clock node, so it was not kept. The bench at 1 ns, rerun with ``signoff sim`` on 2 samples:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - restart_flips (sample 1, 2)
-     - excess_mv (sample 1, 2)
-     - Newton iterations (sample 1, 2)
-   * - ss_cold_high, default chgtol
+     - restart_flips, 2 ns
+     - restart_flips, 1 ns
+     - excess_mv, 2 ns
+     - excess_mv, 1 ns
+     - Newton iterations, 1 ns
+   * - ss_cold_high
      - 1, 0
+     - 0, 0
      - 96.1, 95.0 mV
-     - 120,909, 119,149
-   * - ss_cold_high, chgtol 1e-15
+     - 96.1, 95.0 mV
+     - 125,309, 124,047
+   * - ff_hot_low
      - 0, 0
-     - 104.3, 102.4 mV
-     - 233,471, 230,934
-   * - ss_cold, chgtol 1e-15
      - 0, 0
-     - 102.1, 100.7 mV
-     - 231,186, 231,072
-   * - ff_hot, chgtol 1e-15
+     - 63.7, 63.1 mV
+     - 63.7, 63.1 mV
+     - 116,309, 116,323
+   * - ss_passives_fast
      - 0, 0
-     - 70.6, 69.7 mV
-     - 198,909, 199,042
-   * - tt, chgtol 1e-15
      - 0, 0
-     - 87.4, 86.1 mV
-     - 215,001, 211,066
-   * - ff_hot_low, chgtol 1e-15
+     - 94.4, 92.1 mV
+     - 94.4, 92.1 mV
+     - 127,553, 124,168
+   * - ff_passives_slow
      - 0, 0
-     - 68.5, 67.4 mV
-     - 195,649, 195,987
-   * - ss_passives_fast, chgtol 1e-15
-     - no figure, 0
-     - no figure, 100.5 mV
-     - 364,300 when stopped, 231,656
+     - 0, 0
+     - 67.3, 63.6 mV
+     - 65.2, 63.6 mV
+     - 117,512, 118,163
+   * - tt
+     - 0, 0 (CI)
+     - 0, 0
+     - 94.5 mV or less (CI)
+     - 82.2, 80.1 mV
+     - 122,401, 121,268
+   * - ss_cold
+     - 0, 0 (CI)
+     - 0, 0
+     - 94.5 mV or less (CI)
+     - 94.5, 94.1 mV
+     - 127,950, 122,696
+   * - ff_hot
+     - 0, 0 (CI)
+     - 0, 0
+     - 94.5 mV or less (CI)
+     - 65.4, 64.3 mV
+     - 117,476, 118,503
+   * - sf_cold
+     - 0, 0 (CI)
+     - 0, 0
+     - 94.5 mV or less (CI)
+     - 92.8, 87.3 mV
+     - 122,823, 122,494
+   * - fs_hot
+     - 0, 0 (CI)
+     - 0, 0
+     - 94.5 mV or less (CI)
+     - 68.2, 66.2 mV
+     - 111,987, 114,362
 
-At ss_passives_fast sample 1 that setting stops 4.525 us into the run with "timestep too small" on
-the clock node, so the bench stays at the default tolerance and the miss stands. The finer steps also
-read ``excess_mv`` about 8 mV higher, far below its 300 mV limit, at about twice the iterations.
-STEP_NOTE
+The 2 ns figures at the crossings come from the first runs (2026-12-24, started 15:47 to 15:52 UTC), the
+1 ns figures from runs started 17:17 to 17:29 UTC. At the configured corners the 2 ns figures are from the
+CI of 2026-12-24 at 09:06, where both rows were met at every corner with 64.3 to 94.5 mV and 107,905 to
+124,726 iterations a run. The 1 ns bench costs up to about 5% more iterations and gives the same
+``excess_mv`` to within 2.1 mV where both were run.
+
 Supply at ff_passives_slow
 --------------------------
 
 The supply bench draws 100.9 uA at ff_passives_slow, 1.32 V and 85 C with the MIM at wcs, and 78.0 uA at
 ff_hot_low. The row holds the average current to 90 uA at the typical corner, where the specification
-names it, and reads 84.8 uA there. The bench was not run at ff_hot, so the share of the excess that comes
+names it, and reads 84.8 uA there (CI of 2026-12-24 at 09:06). The bench was not run at ff_hot, so the share of the excess that comes
 from the supply and the share from the wcs MIM are not known yet.
