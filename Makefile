@@ -8,7 +8,7 @@ IVFLAGS = -g2012
 RTL = rtl/tupnbl_ctrl.sv rtl/tupnbl_cal.sv rtl/tupnbl_clock_gate.sv
 LOGIC_TESTS = tests/logic/core_stub.sv tests/logic/tb_ctrl.sv
 
-.PHONY: setup all logic layout layout-png test test-python test-logic march signoff clean
+.PHONY: setup all logic layout layout-png test test-python test-logic march crossings signoff clean
 
 all: logic build/logic_tests.vvp layout
 
@@ -52,6 +52,11 @@ build/layout/column.gds: layout/column.tcl | build
 # Picture of the drawn column for the documents; the PNG is committed
 layout-png: layout
 	$(PYTHON) python/layout_png.py build/layout/column.gds doc/column_layout.png
+
+# Shortest bench of each block at the supply, temperature and passive crossings that the
+# configured corners leave out, up to three at once. Too long for CI; figures in build/crossings.
+crossings:
+	JOBS=3 sh crossings/run.sh crossings/runs.txt
 
 signoff: all
 	signoff run signoff/tupnbl.toml
