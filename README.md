@@ -15,9 +15,15 @@ sf_cold, the write-ability corner (wmargin, the clean-clone CI of 2026-12-24 at 
 signoff sim, 2026-12-24, schematic), and the march at tt calibrates in 2 cycles at code 1 (signoff sim,
 2026-12-24, schematic). The boost bench checks every code on its own.
 
-This is the first cut: every block is a hand-written SPICE subcircuit on the kit's devices, the controller
-and calibrator are synthesisable SystemVerilog, and the whole macro runs in ngspice with the logic in Icarus
-through d_cosim. Nothing is drawn yet, so every figure below comes from the schematic.
+Every block is a hand-written SPICE subcircuit on the kit's devices, the controller and calibrator are
+synthesisable SystemVerilog, and the whole macro runs in ngspice with the logic in Icarus through d_cosim.
+One data column is drawn in Magic from the kit's generators (`layout/column.tcl`): sixteen bitcells under
+the ordinary logic rules, the precharge, the boosted write driver with its capacitor bank and NEG load, and
+the sense amplifier with an interdigitated input pair. It is clean in DRC and LVS, and its extraction
+(capacitance only) stands in for all 16 data columns in every bench of the macro. The replica column and
+the rest of the periphery are still schematic.
+
+![drawn column](doc/column_layout.png)
 
 ## Block diagram
 
@@ -57,7 +63,7 @@ devices narrowed from 1.2 um to 0.9 um, the thick-oxide latch keeper, and the se
 
 | row | limit | figure | corner, samples | status |
 |---|---|---|---|---|
-| function_typical, function | power-up read, calibration, complement and original written and read back, 1 = pass | met at tt on both seeds: key read, calibration in 2 cycles at code 1, 256 cells both ways (march outside CI, above). In CI every run stops at its 30-minute time-out. The other corners were last run before the row-hold fix (met at ss_cold seed 1, sf_cold seed 2 and fs_hot both seeds) | every corner, 2 | pending |
+| function_typical, function | power-up read, calibration, complement written and read back, response written back and every cell checked, 1 = pass | met at tt on both seeds: key read, calibration in 2 cycles at code 1, 256 cells both ways (march outside CI, above). In CI every run stops at its 30-minute time-out. The other corners were last run before the row-hold fix (met at ss_cold seed 1, sf_cold seed 2 and fs_hot both seeds) | every corner, 2 | pending |
 | calibration | 64 cycles or fewer | 2 cycles, code 1, both seeds (march outside CI) | every corner, 2 | pending |
 | write_readback | 256 cells | 256 on both seeds (march outside CI) | every corner, 2 | pending |
 | bitline_low | -250 mV or higher | -35.5 and -34.0 mV at code 1 (march outside CI); code 7 reads -221.6 mV at worst in the boost bench | every corner, 2 | pending |
@@ -224,5 +230,7 @@ falling input reaches them through a deliberately slow pull-up, so inputs need 0
 | `benches/` | ngspice decks of the signoff benches, and the SoC-side logic that the march runs in d_cosim |
 | `python/` | hamming.py (fractional Hamming distance, flipped and ones shares), the march figures, the main job's runner (march_run.py) and the PUF bench |
 | `tests/` | pytest tests, the controller's Icarus quick tests, planted faults in `tests/faults/` |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the log of design failures |
+| `layout/` | column.tcl, the Magic script that draws the bitcell, the periphery blocks and the data column |
+| `crossings/` | the crossing corners' configuration and run list (`make crossings`, outside CI) |
+| `signoff/` | the macro's configuration with the locked limits, the drawn column's configuration (`column.toml`) and the pending list |
+| `doc/` | the design review table, the log of design failures, the crossing runs and the layout picture |
