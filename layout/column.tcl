@@ -201,10 +201,11 @@ gds write $out/bitcell.gds
 set line_x [dict create BL 0.26 VSS 2.32 VDD 2.83 BLB 3.79]
 set track_x {0.25 0.75 1.25 1.75 2.25 2.75 3.25 3.75}
 set device_drain_x 0.90
+set stub_weight 2.0
 
 # devices: {kind w l drain gate source ?fingers?}, bulk at VSS (nmos) or VDD (pmos). A block
 # on one side of the array ends its bit-lines at its last bit-line device: side is "below" or "above".
-proc block {name devices ports {side ""}} {
+proc block {name devices ports {side ""} {fixed {}}} {
     global cell_width line_x track_x device_drain_x
     cellname create $name
     load $name
@@ -323,7 +324,10 @@ proc block {name devices ports {side ""}} {
             dict set spans $net [list $yy $yy]
         }
     }
+    # Each net takes the free track that keeps it off the tracks beside it and nearest its pads,
+    # so switching nets do not run side by side at the 0.5 um pitch.
     set free [lrepeat [llength $track_x] -1e9]
+    set taken [lrepeat [llength $track_x] {}]
     set tracks [dict create]
     set order {}
     dict for {net span} $spans { lappend order [list [lindex $span 0] $net] }
@@ -333,11 +337,32 @@ proc block {name devices ports {side ""}} {
         set hi [expr {max($hi, $lo + 0.42)}]
         dict set spans $net [list $lo $hi]
         set chosen -1
+        set best 1e9
         for {set i 0} {$i < [llength $track_x]} {incr i} {
-            if {[lindex $free $i] < $lo - 0.6} { set chosen $i; break }
+            if {[lindex $free $i] >= $lo - 0.6} continue
+            set x [lindex $track_x $i]
+            set cost 0.0
+            foreach j [list [expr {$i - 1}] [expr {$i + 1}]] {
+                if {$j < 0 || $j >= [llength $track_x]} continue
+                foreach other [lindex $taken $j] {
+                    lassign $other olo ohi
+                    set cost [expr {$cost + max(0.0, min($hi, $ohi) - max($lo, $olo) + 1.0)}]
+                }
+            }
+            foreach stub $stubs {
+                if {[lindex $stub 0] eq $net} {
+                    set cost [expr {$cost + $::stub_weight * abs([lindex $stub 1] - $x)}]
+                }
+            }
+            if {$cost < $best - 1e-9} { set best $cost; set chosen $i }
+        }
+        if {[dict exists $fixed $net]} {
+            set chosen [lsearch -real $track_x [dict get $fixed $net]]
+            if {[lindex $free $chosen] >= $lo - 0.6} { error "$name: track of $net taken" }
         }
         if {$chosen < 0} { error "$name: no free track for $net" }
         lset free $chosen $hi
+        lset taken $chosen [concat [lindex $taken $chosen] [list [list $lo $hi]]]
         set x [lindex $track_x $chosen]
         dict set tracks $net $x
         rect m4 [expr {$x - 0.1}] [expr {$lo - 0.15}] [expr {$x + 0.1}] [expr {$hi + 0.15}]
@@ -394,44 +419,48 @@ set sense_height [block sense_amp {
     {sg13_lv_nmos 1.00 0.26 X2 BLB TAIL}
     {sg13_lv_nmos 1.00 0.26 X1 BL TAIL}
     {sg13_lv_nmos 0.50 0.13 TAIL SAE VSS}
-    {sg13_lv_nmos 1.00 0.40 OUT1 OUT2 X1}
-    {sg13_lv_nmos 1.00 0.40 OUT2 OUT1 X2}
     {sg13_lv_pmos 0.30 0.13 X1 SAE VDD}
     {sg13_lv_pmos 0.30 0.13 X2 SAE VDD}
-    {sg13_lv_pmos 0.30 0.13 OUT1 SAE VDD}
-    {sg13_lv_pmos 0.30 0.13 OUT2 SAE VDD}
+    {sg13_lv_nmos 1.00 0.40 OUT1 OUT2 X1}
+    {sg13_lv_nmos 1.00 0.40 OUT2 OUT1 X2}
     {sg13_lv_pmos 0.60 0.20 OUT1 OUT2 VDD}
     {sg13_lv_pmos 0.60 0.20 OUT2 OUT1 VDD}
+    {sg13_lv_pmos 0.30 0.13 OUT1 SAE VDD}
+    {sg13_lv_pmos 0.30 0.13 OUT2 SAE VDD}
     {sg13_lv_pmos 0.30 0.20 S OUT1 VDD}
     {sg13_lv_pmos 0.30 0.20 R OUT2 VDD}
+    {sg13_lv_nmos 0.30 0.13 S1 OUT1 VSS}
+    {sg13_lv_nmos 0.30 0.13 R1 OUT2 VSS}
+    {sg13_lv_nmos 0.30 0.13 S R S1}
+    {sg13_lv_nmos 0.30 0.13 R S R1}
     {sg13_lv_pmos 0.30 0.20 S R VDD}
     {sg13_lv_pmos 0.30 0.20 R S VDD}
     {sg13_lv_pmos 0.60 0.13 Q R VDD}
-    {sg13_lv_nmos 0.30 0.13 S1 OUT1 VSS}
-    {sg13_lv_nmos 0.30 0.13 S R S1}
-    {sg13_lv_nmos 0.30 0.13 R1 OUT2 VSS}
-    {sg13_lv_nmos 0.30 0.13 R S R1}
     {sg13_lv_nmos 0.30 0.13 Q R VSS}
-} {BL BLB SAE Q VDD VSS} above]
+} {BL BLB SAE Q VDD VSS} above {
+    X1 0.75 TAIL 1.25 X2 1.75 SAE 1.25 OUT1 0.25 OUT2 2.25 R 0.75 S 1.75 S1 1.25 R1 2.75 Q 1.25
+}]
 select top cell
 puts "sense_amp [box values]"
 gds write $out/sense_amp.gds
 
 set driver_height [block write_driver_devices {
     {sg13_lv_nmos 2.00 0.13 NEG CLAMP VSS}
-    {sg13_lv_nmos 1.80 0.13 NL DINB NEG}
-    {sg13_lv_nmos 0.60 0.13 NL CLR NEG}
-    {sg13_lv_nmos 1.80 0.13 NR DIN NEG}
-    {sg13_lv_nmos 0.60 0.13 NR CLR NEG}
     {sg13_lv_nmos 0.30 0.13 DINB DIN VSS}
     {sg13_lv_pmos 0.30 0.13 DINB DIN VDD}
+    {sg13_lv_nmos 1.80 0.13 NL DINB NEG}
+    {sg13_lv_nmos 0.60 0.13 NL CLR NEG}
+    {sg13_lv_nmos 0.60 0.13 NR CLR NEG}
+    {sg13_lv_nmos 1.80 0.13 NR DIN NEG}
+    {sg13_lv_nmos 0.90 0.13 BL WE NL 2}
+    {sg13_lv_nmos 0.90 0.13 BLB WE NR 2}
     {sg13_lv_pmos 1.80 0.13 HL DINB VDD}
     {sg13_lv_pmos 1.80 0.13 HR DIN VDD}
     {sg13_lv_pmos 0.90 0.13 BL HOLD_N HL 2}
     {sg13_lv_pmos 0.90 0.13 BLB HOLD_N HR 2}
-    {sg13_lv_nmos 0.90 0.13 BL WE NL 2}
-    {sg13_lv_nmos 0.90 0.13 BLB WE NR 2}
-} {BL BLB DIN WE CLR HOLD_N CLAMP NEG VDD VSS} below]
+} {BL BLB DIN WE CLR HOLD_N CLAMP NEG VDD VSS} below {
+    CLAMP 0.25 NL 0.75 NEG 1.25 NR 1.75 CLR 2.25 DINB 2.75 DIN 3.25 WE 1.25 HL 0.75 HR 1.75 HOLD_N 1.25
+}]
 
 # Write driver with its capacitor bank
 #
@@ -451,33 +480,53 @@ set ::drawing write_driver
 set unit_pitch 3.45
 set load_height 39.2
 set neg_x [dict get $::tracks(write_driver_devices) NEG]
-set track_x [dict create NEG 3.25 PLATE0 0.75 PLATE1 1.25 PLATE2 1.75]
+set track_x [dict create PLATE0 0.25 PLATE1 0.75 PLATE2 3.75]
 
-# units, top down, with the NEG pad above the top dummy
+# units, top down, between a NEG pad above the top dummy and one below the bottom dummy
 set units {NEG PLATE2 PLATE1 PLATE2 PLATE0 PLATE2 PLATE1 PLATE2 NEG}
-set bank_top [expr {$load_height + 0.6 + [llength $units] * $unit_pitch + 1.2}]
+set dummy_gap 1.0
+set bank_bottom [expr {$load_height + 1.8}]
+set bank_top [expr {$bank_bottom + [llength $units] * $unit_pitch + 2 * $dummy_gap + 1.2}]
 set pad_y [expr {$bank_top - 0.6}]
-rect m5 0.425 [expr {$pad_y - 1.0}] 3.625 [expr {$pad_y + 0.5}]
-rect via5 [expr {$mid - 0.31}] [expr {$pad_y - 0.31}] [expr {$mid + 0.31}] [expr {$pad_y + 0.31}]
-rect m6 [expr {$mid - 0.82}] [expr {$pad_y - 0.82}] [expr {$mid + 0.82}] [expr {$pad_y + 0.82}]
-stack 3.25 $pad_y via4
-
-# NEG over to the driver's own track
-rect m4 [expr {min($neg_x, 3.25) - 0.1}] [expr {$pad_y - 0.1}] [expr {max($neg_x, 3.25) + 0.1}] [expr {$pad_y + 0.1}]
+set low_pad_y [expr {$bank_bottom - 0.6}]
+foreach {py below above} [list $pad_y 1.0 0.5 $low_pad_y 0.5 1.0] {
+    rect m5 0.425 [expr {$py - $below}] 3.625 [expr {$py + $above}]
+    rect via5 [expr {$mid - 0.31}] [expr {$py - 0.31}] [expr {$mid + 0.31}] [expr {$py + 0.31}]
+    rect m6 [expr {$mid - 0.82}] [expr {$py - 0.82}] [expr {$mid + 0.82}] [expr {$py + 0.82}]
+}
+stack $neg_x $pad_y via4
 rect m4 [expr {$neg_x - 0.1}] [expr {$pad_y - 0.1}] [expr {$neg_x + 0.1}] $bank_top
+
+# The dummies take NEG through the pads, which overlap their bottom plates, so no NEG track runs
+# beside the plate tracks. Each plate track runs only between its own units, and PLATE0 and
+# PLATE2 sit outside the bottom plates with a Metal5 tab in. A long NEG track in Metal4 had
+# coupled to the nearest plate track several times more than its unit count gives.
 set y [expr {$bank_top - 1.2}]
-set lowest $y
+set reach [dict create]
+set index 0
 foreach net $units {
     set centre [expr {$y - $unit_pitch / 2.0}]
     getcell $unit child 0 0 parent $mid $centre
-    set via_y [expr {$centre - 1.3}]
-    stack [dict get $track_x $net] $via_y via4
-    set lowest $via_y
+    if {$net ne "NEG"} {
+        set via_y [expr {$centre - 1.3}]
+        set x [dict get $track_x $net]
+        stack $x $via_y via4
+        if {$x < 0.6} { rect m5 [expr {$x - 0.15}] [expr {$via_y - 0.15}] 0.75 [expr {$via_y + 0.15}] }
+        if {$x > 3.45} { rect m5 3.3 [expr {$via_y - 0.15}] [expr {$x + 0.15}] [expr {$via_y + 0.15}] }
+        if {[dict exists $reach $net]} {
+            dict set reach $net [list $via_y [lindex [dict get $reach $net] 1]]
+        } else {
+            dict set reach $net [list $via_y $via_y]
+        }
+    }
     set y [expr {$y - $unit_pitch}]
+    if {$index == 0 || $index == [llength $units] - 2} { set y [expr {$y - $dummy_gap}] }
+    incr index
 }
 rect m6 [expr {$mid - 0.82}] [expr {$y + 1.0}] [expr {$mid + 0.82}] $pad_y
 dict for {net x} $track_x {
-    rect m4 [expr {$x - 0.1}] [expr {$lowest - 0.15}] [expr {$x + 0.1}] [expr {$net eq "NEG" ? $pad_y : $pad_y - 0.7}]
+    lassign [dict get $reach $net] lo hi
+    rect m4 [expr {$x - 0.1}] [expr {$lo - 0.15}] [expr {$x + 0.1}] [expr {max($hi, $lo + 0.6) + 0.15}]
 }
 
 # fixed load, bottom plate to the VSS line
@@ -497,7 +546,7 @@ dict for {net where} $::ports(write_driver_devices) {
     dict set ::ports(write_driver) $net [list $layer $x [expr {$yy + $bank_top}]]
 }
 foreach net {PLATE0 PLATE1 PLATE2} {
-    dict set ::ports(write_driver) $net [list m4 [dict get $track_x $net] [expr {$pad_y - 1.0}]]
+    dict set ::ports(write_driver) $net [list m4 [dict get $track_x $net] [lindex [dict get $reach $net] 1]]
 }
 dict for {net where} $::ports(write_driver) {
     pin $net {*}$where
