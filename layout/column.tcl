@@ -196,6 +196,10 @@ gds write $out/bitcell.gds
 # terminal leaves on its own Metal3 stub to its net. Bit-lines and supplies run through every block
 # as Metal2 lines at fixed places, and the other nets take Metal4 tracks, a track shared by nets
 # whose spans do not overlap. Each slot has its own substrate or well tap beside the device.
+#
+# The devices of a block are listed so that those on one net sit together, which keeps each
+# track short. A block can fix some tracks by hand: the sense amplifier mirrors X1 and X2, and
+# OUT1 and OUT2, about the middle track, and keeps nets that switch apart a track from each other.
 
 # The supplies run near the middle, so that each bit-line has the same neighbours.
 set line_x [dict create BL 0.26 VSS 2.32 VDD 2.83 BLB 3.79]
