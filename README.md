@@ -104,13 +104,15 @@ The periphery has 1,211 devices, down from 1,882, beside the 1,632 of the 272 ce
 | clock gate | 26 |
 | input latches, 25 of 8 | 200 |
 
-A march that finishes takes about 175,000 iterations at tt (174,640 and 174,989 in the runs above), against
-the architecture's budget of 80,000, and 53.5 minutes each with about ten simulations sharing the 8 cores.
-The periphery cut made each iteration cheaper but not fewer, because about 80% of the time points sit at
-the 0.2 ns maximum step. Ten marches need about 530 CPU-minutes and the other benches about 320, more than
-the 800 that 8 cores give in CI's 100 minutes, and the march rows come first, so eight runs fill every lane.
-The march's time-out is therefore 30 minutes, the longest that holds CI to 100 minutes, and every march run
-stops at it.
+A march that finishes takes about 158,000 iterations at tt on the extracted column (157,530 and 157,719,
+signoff sim with the time-out lifted, 2026-12-24, 17:17 to 18:14), against the architecture's budget of
+80,000, and about 57 minutes each with six other simulations sharing the 8 cores. It was about 175,000 with
+a second read pass, which the march now replaces by checking every cell in the simulator after the response
+is written back (design review R27 to R29). About half of the time points fall in the 2.56 us of the VDDA
+ramp, 154 a cycle, of which about 100 sit at the 0.2 ns maximum step and about 30 follow each CLK edge. Ten
+marches need about 480 CPU-minutes and the other benches about 320, more than the 800 that 8 cores give in
+CI's 100 minutes, and the march rows come first, so eight runs fill every lane. The march's time-out is
+therefore 30 minutes, the longest that holds CI to 100 minutes, and every march run stops at it.
 
 The clean-clone `.ci/run` of 2026-12-24 at 09:06 took 79 minutes on 8 cores (4,754 s): about 1 minute to
 build and test, 73 in the spec check and 6 for the two planted faults. Bench by bench in that run, with
@@ -228,7 +230,7 @@ falling input reaches them through a deliberately slow pull-up, so inputs need 0
 | `spice/` | one subcircuit a file: bitcell, bitcell_replica, precharge, sense_amp, write_driver, bank_driver, replica_column, row_decoder, array_header, clock_gate, input_latch, timing, and the parents column, array and tupnbl_core |
 | `rtl/` | tupnbl_ctrl.sv, tupnbl_cal.sv and the controller's clock gate, tupnbl_clock_gate.sv |
 | `benches/` | ngspice decks of the signoff benches, and the SoC-side logic that the march runs in d_cosim |
-| `python/` | hamming.py (fractional Hamming distance, flipped and ones shares), the march figures, the main job's runner (march_run.py) and the PUF bench |
+| `python/` | hamming.py (fractional Hamming distance, flipped and ones shares), the march figures, the main job's runner (march_run.py), the PUF bench, the read bench's weak-cell finder (read_bench.py), the restart deck's generator and the layout picture (layout_png.py) |
 | `tests/` | pytest tests, the controller's Icarus quick tests, planted faults in `tests/faults/` |
 | `layout/` | column.tcl, the Magic script that draws the bitcell, the periphery blocks and the data column |
 | `crossings/` | the crossing corners' configuration and run list (`make crossings`, outside CI) |
