@@ -340,8 +340,8 @@ built and whether its test passes.
        schematic, before the periphery cut), at 53,000 to 57,000 iterations and 14 to 18 CPU-minutes a
        condition, against an aim of 8. Supply over 8 pairs reads 86.36 uA against 86.21 uA over 16, at
        26,473 iterations (same netlist, tt, 2026-12-24, schematic). Open: a march
-       still takes about 175,000 iterations and 53 minutes with ten sharing the cores, so its rows stay
-       pending, and its 30-minute time-out holds CI to its time: the clean-clone CI of 2026-12-24 at 09:06
+       still takes about 158,000 iterations on the extracted column with one read pass (175,000 with
+       two) and about 57 minutes beside six other simulations, so its rows stay pending, and its 30-minute time-out holds CI to its time: the clean-clone CI of 2026-12-24 at 09:06
        took 79 minutes.
    * - R20
      - No near-minimum cell needs the boost in this kit. Pull-ups from 0.15/0.13 to 0.60/0.13, and
