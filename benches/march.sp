@@ -1,4 +1,4 @@
-* march: start-up, power-up read, calibration, complement and original written to every row and read back
+* march: start-up, power-up read, calibration, complement written to every row and read back, response written back
 .include spice/replica_column.sp
 .include spice/array.sp
 .include spice/tupnbl_core.sp
