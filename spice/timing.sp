@@ -73,9 +73,9 @@ XMN9 T1 START_N VSS VSS sg13_lv_nmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u 
 * sense delay, same construction
 * Sized for about 175 mV of bit-line split from a 3 sigma weak cell at sf_cold on the drawn column,
 * where the fast PMOS runs this ramp early against a slow cell. The margin over the 150 mV need is
-* for this PMOS's own threshold mismatch, about 12 mV sigma, which can fire the ramp early. Every other corner fires
-* later against its cell and only spends read energy. The boost keeps its own ramp, so this one
-* moves no write timing.
+* for this PMOS's own threshold mismatch, about 12 mV sigma, which can fire the ramp early. Every
+* other corner fires later against its cell and only spends read energy. The boost keeps its own
+* ramp, so this one moves no write timing.
 XMP43 T3 START_N VDD VDD sg13_lv_pmos w=0.30u l=0.45u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XC3 T3 VSS cap_cmim w=3.05u l=3.05u
 XMN43 T3 START_N VSS VSS sg13_lv_nmos w=0.50u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
