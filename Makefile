@@ -8,7 +8,7 @@ IVFLAGS = -g2012
 RTL = rtl/tupnbl_ctrl.sv rtl/tupnbl_cal.sv rtl/tupnbl_clock_gate.sv
 LOGIC_TESTS = tests/logic/core_stub.sv tests/logic/tb_ctrl.sv
 
-.PHONY: setup all logic layout layout-png test test-python test-logic march crossings signoff clean
+.PHONY: setup all logic layout layout-png test test-python test-logic march crossings flow signoff clean
 
 all: logic build/logic_tests.vvp layout
 
@@ -57,6 +57,10 @@ layout-png: layout
 # configured corners leave out, up to three at once. Too long for CI; figures in build/crossings.
 crossings:
 	JOBS=3 sh crossings/run.sh crossings/runs.txt
+
+# Controller through the kit's stock OpenROAD flow in build/flow, about 2 minutes
+flow:
+	bash flow/run.sh
 
 signoff: all
 	signoff run signoff/tupnbl.toml

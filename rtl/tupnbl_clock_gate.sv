@@ -9,6 +9,15 @@ module tupnbl_clock_gate (
     output logic GCLK
 );
 
+`ifdef SYNTHESIS
+    // The kit's integrated gate, so that the clock tree builder and the timer
+    // see a clock gate with its own setup check, not a loose latch and AND.
+    sg13g2_lgcp_1 gate (
+        .CLK  (CLK),
+        .GATE (ENABLE),
+        .GCLK (GCLK)
+    );
+`else
     logic enable_latched;
 
     always_latch begin
@@ -17,5 +26,6 @@ module tupnbl_clock_gate (
     end
 
     assign GCLK = CLK & enable_latched;
+`endif
 
 endmodule

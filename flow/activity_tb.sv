@@ -1,0 +1,80 @@
+// Gate-level controller around the core stand-in, dumping switching activity
+// for the power report. +window=startup dumps from reset release to READY,
+// +window=memory dumps 100 idle cycles of memory mode.
+`timescale 1ns / 1ps
+
+module activity_tb;
+
+    logic        CLK = 1'b0;
+    logic        RST_N = 1'b0;
+    logic        CEN = 1'b1;
+    logic        WEN = 1'b1;
+    logic        PUF_REQ = 1'b0;
+    logic [3:0]  A = 4'd0;
+    logic [15:0] D = 16'h0000;
+    logic        READY, PUF_VALID, CAL_FAIL;
+    logic [2:0]  CAL_CODE, CODE;
+    logic [3:0]  CORE_A;
+    logic        RD, WR, CLR, RWR, RDATA, RAMP_EN, HDR_N, VCLAMP, RQ;
+    logic [15:0] DIN, Q;
+    string       window;
+    string       dump;
+    int          cycles;
+    int          valid_words;
+
+    always #10 CLK = !CLK;
+
+    tupnbl_ctrl dut (
+        .CLK(CLK), .RST_N(RST_N), .CEN(CEN), .WEN(WEN), .A(A), .D(D), .PUF_REQ(PUF_REQ),
+        .READY(READY), .PUF_VALID(PUF_VALID), .CAL_FAIL(CAL_FAIL), .CAL_CODE(CAL_CODE),
+        .CORE_A(CORE_A), .RD(RD), .WR(WR), .CLR(CLR), .RWR(RWR), .RDATA(RDATA), .CODE(CODE),
+        .DIN(DIN), .RAMP_EN(RAMP_EN), .HDR_N(HDR_N), .VCLAMP(VCLAMP), .RQ(RQ)
+    );
+
+    // The replica writes at code 0, as in the transistor runs at 1.08 to 1.32 V.
+    core_stub core (
+        .CLK(CLK), .A(CORE_A), .RD(RD), .WR(WR), .CLR(CLR), .RWR(RWR), .RDATA(RDATA),
+        .CODE(CODE), .DIN(DIN), .RAMP_EN(RAMP_EN), .HDR_N(HDR_N), .VCLAMP(VCLAMP),
+        .Q(Q), .RQ(RQ), .set_code(4'd0), .reset_code(4'd0), .replica_powerup(1'b0),
+        .seed(16'h3c5a)
+    );
+
+    always @(posedge CLK)
+        if (PUF_VALID === 1'b1)
+            valid_words++;
+
+    initial begin
+        if (!$value$plusargs("window=%s", window) || !$value$plusargs("vcd=%s", dump)) begin
+            $display("ERROR activity_tb needs +window=startup|memory and +vcd=FILE");
+            $fatal(1);
+        end
+        valid_words = 0;
+        $dumpfile(dump);
+
+        repeat (3) @(posedge CLK);
+        #3 RST_N = 1'b1;
+        if (window == "startup")
+            $dumpvars(0, dut);
+
+        cycles = 0;
+        while (READY !== 1'b1 && cycles < 400) begin
+            @(posedge CLK);
+            cycles++;
+        end
+        if (READY !== 1'b1 || valid_words != 16 || CAL_FAIL !== 1'b0 || CAL_CODE !== 3'd1) begin
+            $display("ERROR start-up: READY %b after %0d cycles, %0d words, CAL_FAIL %b, code %0d",
+                     READY, cycles, valid_words, CAL_FAIL, CAL_CODE);
+            $fatal(1);
+        end
+        $display("start-up took %0d cycles", cycles);
+
+        if (window == "memory") begin
+            repeat (2) @(posedge CLK);
+            $dumpvars(0, dut);
+            repeat (100) @(posedge CLK);
+        end
+        $dumpflush;
+        $finish;
+    end
+
+endmodule
