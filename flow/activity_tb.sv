@@ -1,6 +1,4 @@
-// Gate-level controller around the core stand-in, dumping switching activity
-// for the power report. +window=startup dumps from reset release to READY,
-// +window=memory dumps 100 idle cycles of memory mode.
+// Routed controller around the core stand-in, for the flow's power figures
 `timescale 1ns / 1ps
 
 module activity_tb;
@@ -43,6 +41,8 @@ module activity_tb;
         if (PUF_VALID === 1'b1)
             valid_words++;
 
+    // The start-up window runs from reset release to READY, the memory window
+    // over 100 idle cycles once READY is high.
     initial begin
         if (!$value$plusargs("window=%s", window) || !$value$plusargs("vcd=%s", dump)) begin
             $display("ERROR activity_tb needs +window=startup|memory and +vcd=FILE");

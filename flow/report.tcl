@@ -1,6 +1,4 @@
-# Figures of the routed controller at one library: worst setup and hold slack
-# (TASK timing) or power from a VCD (TASK power). Reads its settings from the
-# environment that flow/run.sh sets.
+# Slack or power of the routed controller at one library, for flow/run.sh
 
 foreach name {RESULTS LIBERTY SDC TASK} {
   if { ![info exists ::env($name)] } {
@@ -29,8 +27,8 @@ proc worst_path { delay } {
 
 if { $::env(TASK) == "timing" } {
   # An unconstrained endpoint would leave its slack out of the worst.
-  check_setup -verbose -unconstrained_endpoints -no_clock -multiple_clock -loops \
-    -generated_clocks > $::env(CHECKS)
+  check_setup -verbose -no_input_delay -no_output_delay -unconstrained_endpoints -no_clock \
+    -multiple_clock -loops -generated_clocks > $::env(CHECKS)
   if { [file size $::env(CHECKS)] > 0 } {
     error "check_setup found unconstrained or unclocked points, see $::env(CHECKS)"
   }
