@@ -172,8 +172,9 @@ foreach code 0 1 2 3 4 5 6 7
     reset
   end
 
+  * A 50 ps step cap moves the flips by under 10 ps against 10 ps, at 40% of the iterations
   if ($replica_code eq 8) or ($code eq 7)
-    tran 10p 40n
+    tran 10p 40n 0 50p
 
     * detector latched low after the first write and high after the second
     let half = vecmax(v(vdd))/2
@@ -284,7 +285,7 @@ foreach code 0 7
     let volts = $top_v - 0.02*$step
     alterparam vdd = $&volts
     reset
-    tran 10p 40n
+    tran 10p 40n 0 50p
     let half = vecmax(v(vdd))/2
     let rq_first = vecmax(v(rq)*(time ge 8n)*(time le 10n))
     let rq_second = vecmin(v(rq) + 10*(time lt 28n) + 10*(time gt 30n))
