@@ -34,7 +34,7 @@ proc stack {x y cuts} {
 # A port label on a patch of metal in the cell being drawn, over a line or pad of a subcell
 proc pin {net layer x y {horizontal 0}} {
     if {$layer eq "m2"} {
-        rect m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        rect m2 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
     } elseif {$horizontal} {
         rect $layer [expr {$x - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
     } else {
@@ -194,8 +194,10 @@ gds write $out/bitcell.gds
 # Each device of a block sits in its own slot, stacked from the bottom, with its gate upright and
 # the gate contact on top. Drain and source pads reach down in Metal1 to via stacks, and every
 # terminal leaves on its own Metal3 stub to its net. Bit-lines and supplies run through every block
-# as Metal2 lines at fixed places, and the other nets take Metal4 tracks, a track shared by nets
-# whose spans do not overlap. Each slot has its own substrate or well tap beside the device.
+# as Metal2 lines at fixed places, and the other nets take tracks, a track shared by nets whose
+# spans do not overlap. The tracks alternate between Metal4 and Metal5, so that two tracks on one
+# layer are 1 um apart. At the 0.5 um pitch in one layer the sidewall coupling between neighbours
+# was most of a switching net's wire. Each slot has its own substrate or well tap beside the device.
 #
 # The devices of a block are listed so that those on one net sit together, which keeps each
 # track short. A block can fix some tracks by hand: the sense amplifier mirrors X1 and X2, and
@@ -204,13 +206,14 @@ gds write $out/bitcell.gds
 # The supplies run near the middle, so that each bit-line has the same neighbours.
 set line_x [dict create BL 0.26 VSS 2.32 VDD 2.83 BLB 3.79]
 set track_x {0.25 0.75 1.25 1.75 2.25 2.75 3.25 3.75}
+set track_layer {m4 m5 m4 m5 m4 m5 m4 m5}
 set device_drain_x 0.90
 set stub_weight 2.0
 
 # devices: {kind w l drain gate source ?fingers?}, bulk at VSS (nmos) or VDD (pmos). A block
 # on one side of the array ends its bit-lines at its last bit-line device: side is "below" or "above".
 proc block {name devices ports {side ""} {fixed {}}} {
-    global cell_width line_x track_x device_drain_x
+    global cell_width line_x track_x track_layer device_drain_x
     cellname create $name
     load $name
     set ::drawing $name
@@ -312,7 +315,8 @@ proc block {name devices ports {side ""} {fixed {}}} {
             if {$side eq "below"} { set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.15}] }
             if {$side eq "above"} { set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.15}] }
         }
-        rect m2 [expr {$x - 0.15}] $lo [expr {$x + 0.15}] $hi
+        set half [expr {$net in {BL BLB} ? 0.1 : 0.15}]
+        rect m2 [expr {$x - $half}] $lo [expr {$x + $half}] $hi
         dict set lines $net [list $lo $hi]
     }
 
@@ -333,6 +337,7 @@ proc block {name devices ports {side ""} {fixed {}}} {
     set free [lrepeat [llength $track_x] -1e9]
     set taken [lrepeat [llength $track_x] {}]
     set tracks [dict create]
+    set layers [dict create]
     set order {}
     dict for {net span} $spans { lappend order [list [lindex $span 0] $net] }
     foreach entry [lsort -real -index 0 $order] {
@@ -369,7 +374,8 @@ proc block {name devices ports {side ""} {fixed {}}} {
         lset taken $chosen [concat [lindex $taken $chosen] [list [list $lo $hi]]]
         set x [lindex $track_x $chosen]
         dict set tracks $net $x
-        rect m4 [expr {$x - 0.1}] [expr {$lo - 0.15}] [expr {$x + 0.1}] [expr {$hi + 0.15}]
+        dict set layers $net [lindex $track_layer $chosen]
+        rect [lindex $track_layer $chosen] [expr {$x - 0.1}] [expr {$lo - 0.15}] [expr {$x + 0.1}] [expr {$hi + 0.15}]
     }
 
     # stubs
@@ -381,10 +387,36 @@ proc block {name devices ports {side ""} {fixed {}}} {
         } else {
             set to [dict get $tracks $net]
             stack $to $yy via3
+            if {[dict get $layers $net] eq "m5"} {
+                # The Metal4 pad under the Via4 grows along y, to keep clear of the Metal4 tracks beside it.
+                via via4 $to $yy
+                rect m4 [expr {$to - 0.15}] [expr {$yy - 0.25}] [expr {$to + 0.15}] [expr {$yy + 0.25}]
+            }
         }
         set left [expr {min($x, $to)}]
         set right [expr {max($x, $to, $left + 0.2)}]
         rect m3 [expr {$left - 0.15}] [expr {$yy - 0.15}] [expr {$right + 0.15}] [expr {$yy + 0.15}]
+    }
+
+    # Pads of one net closer than a spacing apart are joined, to leave no notch.
+    set pads [dict create]
+    foreach stub $stubs {
+        lassign $stub net x yy
+        if {$net in {BL BLB}} {
+            dict lappend pads $net [list m2 [dict get $line_x $net] $yy]
+        } elseif {![dict exists $line_x $net] && [dict get $layers $net] eq "m5"} {
+            dict lappend pads $net [list m4 [dict get $tracks $net] $yy]
+        }
+    }
+    dict for {net list} $pads {
+        set list [lsort -real -index 2 $list]
+        foreach lower [lrange $list 0 end-1] upper [lrange $list 1 end] {
+            lassign $lower layer x y1
+            set y2 [lindex $upper 2]
+            if {$y2 - $y1 < 0.8} {
+                rect $layer [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
+            }
+        }
     }
 
     # ports
@@ -395,7 +427,7 @@ proc block {name devices ports {side ""} {fixed {}}} {
             lassign [dict get $lines $net] lo hi
             set where [list m2 [dict get $line_x $net] [expr {($lo + $hi) / 2.0}]]
         } else {
-            set where [list m4 [dict get $tracks $net] [lindex [dict get $spans $net] 0]]
+            set where [list [dict get $layers $net] [dict get $tracks $net] [lindex [dict get $spans $net] 0]]
         }
         lassign $where layer x yy
         box values $x $yy $x $yy
@@ -427,10 +459,10 @@ set sense_height [block sense_amp {
     {sg13_lv_pmos 0.30 0.13 X2 SAE VDD}
     {sg13_lv_nmos 1.00 0.40 OUT1 OUT2 X1}
     {sg13_lv_nmos 1.00 0.40 OUT2 OUT1 X2}
-    {sg13_lv_pmos 0.60 0.20 OUT1 OUT2 VDD}
-    {sg13_lv_pmos 0.60 0.20 OUT2 OUT1 VDD}
     {sg13_lv_pmos 0.30 0.13 OUT1 SAE VDD}
     {sg13_lv_pmos 0.30 0.13 OUT2 SAE VDD}
+    {sg13_lv_pmos 0.60 0.20 OUT1 OUT2 VDD}
+    {sg13_lv_pmos 0.60 0.20 OUT2 OUT1 VDD}
     {sg13_lv_pmos 0.30 0.20 S OUT1 VDD}
     {sg13_lv_pmos 0.30 0.20 R OUT2 VDD}
     {sg13_lv_nmos 0.30 0.13 S1 OUT1 VSS}
@@ -448,23 +480,23 @@ select top cell
 puts "sense_amp [box values]"
 gds write $out/sense_amp.gds
 
+# The bit-line devices sit at the top, next to the precharge, so the bit-lines end short. The
+# inverter sits between the pull-down stacks and the hold stacks, which keeps DIN and DINB short.
 set driver_height [block write_driver_devices {
     {sg13_lv_nmos 2.00 0.13 NEG CLAMP VSS}
-    {sg13_lv_nmos 0.30 0.13 DINB DIN VSS}
-    {sg13_lv_pmos 0.30 0.13 DINB DIN VDD}
-    {sg13_lv_nmos 1.80 0.13 NL DINB NEG}
     {sg13_lv_nmos 0.60 0.13 NL CLR NEG}
     {sg13_lv_nmos 0.60 0.13 NR CLR NEG}
+    {sg13_lv_nmos 1.80 0.13 NL DINB NEG}
     {sg13_lv_nmos 1.80 0.13 NR DIN NEG}
-    {sg13_lv_nmos 0.90 0.13 BL WE NL 2}
-    {sg13_lv_nmos 0.90 0.13 BLB WE NR 2}
+    {sg13_lv_nmos 0.30 0.13 DINB DIN VSS}
+    {sg13_lv_pmos 0.30 0.13 DINB DIN VDD}
     {sg13_lv_pmos 1.80 0.13 HL DINB VDD}
     {sg13_lv_pmos 1.80 0.13 HR DIN VDD}
+    {sg13_lv_nmos 0.90 0.13 BL WE NL 2}
+    {sg13_lv_nmos 0.90 0.13 BLB WE NR 2}
     {sg13_lv_pmos 0.90 0.13 BL HOLD_N HL 2}
     {sg13_lv_pmos 0.90 0.13 BLB HOLD_N HR 2}
-} {BL BLB DIN WE CLR HOLD_N CLAMP NEG VDD VSS} below {
-    CLAMP 0.25 NL 0.75 NEG 1.25 NR 1.75 CLR 2.25 DINB 2.75 DIN 3.25 WE 1.25 HL 0.75 HR 1.75 HOLD_N 1.25
-}]
+} {BL BLB DIN WE CLR HOLD_N CLAMP NEG VDD VSS} below {NEG 1.25}]
 
 # Write driver with its capacitor bank
 #
