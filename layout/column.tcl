@@ -225,7 +225,11 @@ proc block {name devices ports {side ""} {fixed {}}} {
     foreach spec $devices {
         lassign $spec kind w l drain gate source fingers
         if {$fingers eq ""} { set fingers 1 }
-        set dev [device $kind w [expr {$w / $fingers}] l $l nf $fingers topc 1 botc 0]
+        if {$fingers eq "pair"} {
+            set dev [device $kind w $w l $l nf 2 topc 1 botc 0]
+        } else {
+            set dev [device $kind w [expr {$w / $fingers}] l $l nf $fingers topc 1 botc 0]
+        }
         set pads [lindex $dev 1]
         if {$fingers == 1} {
             lassign [dict get $pads D] dx0 dy0
@@ -238,8 +242,9 @@ proc block {name devices ports {side ""} {fixed {}}} {
         set bottom $y
         set source_y [expr {$bottom + 0.70}]
         set drain_y [expr {$source_y - 0.55}]
-        set active_bottom [expr {$source_y + 0.35}]
-        set origin_y [expr {$active_bottom + $w / $fingers - $active_top_rel}]
+        set finger_w [expr {$fingers eq "pair" ? $w : $w / $fingers}]
+        set active_bottom [expr {$source_y + ($fingers eq "pair" ? 0.90 : 0.35)}]
+        set origin_y [expr {$active_bottom + $finger_w - $active_top_rel}]
         set origin_x [expr {$device_drain_x - $dx0}]
         place $dev $origin_x $origin_y
         if {$fingers == 1} {
@@ -252,6 +257,28 @@ proc block {name devices ports {side ""} {fixed {}}} {
             set upper $source
             set top [expr {$gy + 0.15 + 0.25}]
             set tap_y [expr {($bottom + $top) / 2.0}]
+        } elseif {$fingers eq "pair"} {
+            # Two devices with one gate net share their middle diffusion, the source, which leaves
+            # on the top level. The right drain comes round in Metal1 under the middle, so that no
+            # via lands near the supply lines.
+            lassign $drain left right
+            lassign [pad $dev D0 $origin_x $origin_y] dx dy
+            lassign [pad $dev S1 $origin_x $origin_y] sx sy
+            lassign [pad $dev G0 $origin_x $origin_y] gx gy
+            lassign [pad $dev G1 $origin_x $origin_y] g1x g1y
+            set rx [expr {2 * $sx - $dx}]
+            set middle_y [expr {$source_y + 0.55}]
+            rect m1 [expr {$dx - 0.13}] [expr {$drain_y - 0.15}] [expr {$dx + 0.13}] $dy
+            rect m1 [expr {$sx - 0.13}] [expr {$middle_y - 0.15}] [expr {$sx + 0.13}] $sy
+            rect m1 [expr {$rx - 0.13}] [expr {$source_y - 0.15}] [expr {$rx + 0.13}] $dy
+            rect m1 [expr {$sx - 0.13}] [expr {$source_y - 0.15}] [expr {$rx + 0.13}] [expr {$source_y + 0.15}]
+            rect m1 [expr {$gx - 0.13}] [expr {$gy - 0.08}] [expr {$g1x + 0.13}] [expr {$gy + 0.08}]
+            set lower $left
+            set upper $right
+            stack $sx $middle_y {via1 via2}
+            lappend stubs [list $source $sx $middle_y]
+            set top [expr {$gy + 1.0}]
+            set tap_y [expr {$gy + 0.35}]
         } else {
             # Two fingers around a shared middle diffusion, which takes the drain net. The outer
             # diffusions are joined below the device and the two gate contacts above it.
@@ -439,8 +466,7 @@ proc block {name devices ports {side ""} {fixed {}}} {
 }
 
 set precharge_height [block precharge {
-    {sg13_lv_pmos 0.30 0.13 BL PCH_N VDD}
-    {sg13_lv_pmos 0.30 0.13 BLB PCH_N VDD}
+    {sg13_lv_pmos 0.30 0.13 {BL BLB} PCH_N VDD pair}
     {sg13_lv_pmos 0.30 0.13 BL PCH_N BLB}
 } {BL BLB PCH_N VDD}]
 select top cell
@@ -455,12 +481,10 @@ set sense_height [block sense_amp {
     {sg13_lv_nmos 1.00 0.26 X2 BLB TAIL}
     {sg13_lv_nmos 1.00 0.26 X1 BL TAIL}
     {sg13_lv_nmos 0.50 0.13 TAIL SAE VSS}
-    {sg13_lv_pmos 0.30 0.13 X1 SAE VDD}
-    {sg13_lv_pmos 0.30 0.13 X2 SAE VDD}
+    {sg13_lv_pmos 0.30 0.13 {X1 X2} SAE VDD pair}
     {sg13_lv_nmos 1.00 0.40 OUT1 OUT2 X1}
     {sg13_lv_nmos 1.00 0.40 OUT2 OUT1 X2}
-    {sg13_lv_pmos 0.30 0.13 OUT1 SAE VDD}
-    {sg13_lv_pmos 0.30 0.13 OUT2 SAE VDD}
+    {sg13_lv_pmos 0.30 0.13 {OUT1 OUT2} SAE VDD pair}
     {sg13_lv_pmos 0.60 0.20 OUT1 OUT2 VDD}
     {sg13_lv_pmos 0.60 0.20 OUT2 OUT1 VDD}
     {sg13_lv_pmos 0.30 0.20 S OUT1 VDD}
@@ -484,8 +508,7 @@ gds write $out/sense_amp.gds
 # inverter sits between the pull-down stacks and the hold stacks, which keeps DIN and DINB short.
 set driver_height [block write_driver_devices {
     {sg13_lv_nmos 2.00 0.13 NEG CLAMP VSS}
-    {sg13_lv_nmos 0.60 0.13 NL CLR NEG}
-    {sg13_lv_nmos 0.60 0.13 NR CLR NEG}
+    {sg13_lv_nmos 0.60 0.13 {NL NR} CLR NEG pair}
     {sg13_lv_nmos 1.80 0.13 NL DINB NEG}
     {sg13_lv_nmos 1.80 0.13 NR DIN NEG}
     {sg13_lv_nmos 0.30 0.13 DINB DIN VSS}
@@ -513,7 +536,7 @@ cellname create write_driver
 load write_driver
 set ::drawing write_driver
 
-set unit_pitch 3.45
+set unit_pitch 4.0
 set load_height 39.2
 set neg_x [dict get $::tracks(write_driver_devices) NEG]
 set track_x [dict create PLATE0 0.25 PLATE1 0.75 PLATE2 3.75]

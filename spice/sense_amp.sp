@@ -15,11 +15,11 @@ XMN4 OUT2 OUT1 X2 VSS sg13_lv_nmos w=1.0u l=0.40u as=0.34p ad=0.34p ps=2.68u pd=
 XMP3 OUT1 OUT2 VDD VDD sg13_lv_pmos w=0.60u l=0.20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMP4 OUT2 OUT1 VDD VDD sg13_lv_pmos w=0.60u l=0.20u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* reset to VDD while SAE is low
-XMP5 OUT1 SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP6 OUT2 SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP7 X1 SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP8 X2 SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* reset to VDD while SAE is low, each pair on one shared source diffusion
+XMP5 OUT1 SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
+XMP6 OUT2 SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
+XMP7 X1 SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
+XMP8 X2 SAE VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
 
 * set-reset latch, OUT1 low sets
 * Each sense node drives the bottom NMOS of its stack, so it sees the same gate load in either latch state.

@@ -9,12 +9,13 @@ XMN1 DINB DIN VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u 
 * Each stack has the resistance of one 0.6 um device, three times the access width, so little of
 * the boost is lost across it. The device at the bit-line is the narrower one and is folded in two
 * fingers around a shared drain, because every fF on the bit-line costs sense split in a read.
+* The two CLR devices share their NEG diffusion.
 XMN2 BL WE NL VSS sg13_lv_nmos w=0.9u l=0.13u ng=2 as=0.306p ad=0.171p ps=3.16u pd=1.66u
 XMN3 NL DINB NEG VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XMN4 NL CLR NEG VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN4 NL CLR NEG VSS sg13_lv_nmos w=0.60u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
 XMN5 BLB WE NR VSS sg13_lv_nmos w=0.9u l=0.13u ng=2 as=0.306p ad=0.171p ps=3.16u pd=1.66u
 XMN6 NR DIN NEG VSS sg13_lv_nmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
-XMN7 NR CLR NEG VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN7 NR CLR NEG VSS sg13_lv_nmos w=0.60u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u
 
 * The undriven bit-line is held at VDD. Left floating after precharge, it is
 * read down by the cell within about 0.5 ns, and a cell that waits for the boost
