@@ -170,11 +170,15 @@ both m2 [expr {$bx - 0.1}] -0.15 [expr {$bx + 0.1}] [expr {$top + 0.15}]
 both_via via1 $bx [expr {$by + 0.05}]
 
 # rail straps in Metal4
+# VDDA has a strap on each side, so that both storage nodes see the same strap above them. One
+# strap over the QB half gave QB 0.03 fF more coupling to VDDA than Q, which tilts the power-up race.
 stack $mid 0 {via1 via2 via3}
 rect m4 [expr {$mid - 0.1}] -0.15 [expr {$mid + 0.1}] [expr {$top + 0.15}]
 set strap_x [expr {$cell_width - 1.0}]
-stack $strap_x $top {via1 via2 via3}
-rect m4 [expr {$strap_x - 0.1}] -0.15 [expr {$strap_x + 0.1}] [expr {$top + 0.15}]
+foreach x [list $strap_x [expr {$cell_width - $strap_x}]] {
+    stack $x $top {via1 via2 via3}
+    rect m4 [expr {$x - 0.1}] -0.15 [expr {$x + 0.1}] [expr {$top + 0.15}]
+}
 
 # ports
 foreach {name layer x y} [list BL m2 $bx $by BLB m2 [expr {$cell_width - $bx}] $by WL m3 $mid $ay \
@@ -251,8 +255,8 @@ proc block {name devices ports {side ""} {fixed {}}} {
             lassign [pad $dev D $origin_x $origin_y] dx dy
             lassign [pad $dev S $origin_x $origin_y] sx sy
             lassign [pad $dev G $origin_x $origin_y] gx gy
-            rect m1 [expr {$dx - 0.13}] [expr {$drain_y - 0.15}] [expr {$dx + 0.13}] $dy
-            rect m1 [expr {$sx - 0.13}] [expr {$source_y - 0.15}] [expr {$sx + 0.13}] $sy
+            rect m1 [expr {$dx - 0.09}] [expr {$drain_y - 0.15}] [expr {$dx + 0.09}] $dy
+            rect m1 [expr {$sx - 0.09}] [expr {$source_y - 0.15}] [expr {$sx + 0.09}] $sy
             set lower $drain
             set upper $source
             set top [expr {$gy + 0.15 + 0.25}]
@@ -268,9 +272,9 @@ proc block {name devices ports {side ""} {fixed {}}} {
             lassign [pad $dev G1 $origin_x $origin_y] g1x g1y
             set rx [expr {2 * $sx - $dx}]
             set middle_y [expr {$source_y + 0.55}]
-            rect m1 [expr {$dx - 0.13}] [expr {$drain_y - 0.15}] [expr {$dx + 0.13}] $dy
-            rect m1 [expr {$sx - 0.13}] [expr {$middle_y - 0.15}] [expr {$sx + 0.13}] $sy
-            rect m1 [expr {$rx - 0.13}] [expr {$source_y - 0.15}] [expr {$rx + 0.13}] $dy
+            rect m1 [expr {$dx - 0.09}] [expr {$drain_y - 0.15}] [expr {$dx + 0.09}] $dy
+            rect m1 [expr {$sx - 0.09}] [expr {$middle_y - 0.15}] [expr {$sx + 0.09}] $sy
+            rect m1 [expr {$rx - 0.09}] [expr {$source_y - 0.15}] [expr {$rx + 0.09}] $dy
             rect m1 [expr {$sx - 0.13}] [expr {$source_y - 0.15}] [expr {$rx + 0.13}] [expr {$source_y + 0.15}]
             rect m1 [expr {$gx - 0.13}] [expr {$gy - 0.08}] [expr {$g1x + 0.13}] [expr {$gy + 0.08}]
             set lower $left
@@ -287,10 +291,10 @@ proc block {name devices ports {side ""} {fixed {}}} {
             lassign [pad $dev G0 $origin_x $origin_y] gx gy
             lassign [pad $dev G1 $origin_x $origin_y] g1x g1y
             set rx [expr {2 * $sx - $dx}]
-            rect m1 [expr {$dx - 0.13}] [expr {$drain_y - 0.15}] [expr {$dx + 0.13}] $dy
-            rect m1 [expr {$rx - 0.13}] [expr {$drain_y - 0.15}] [expr {$rx + 0.13}] $dy
+            rect m1 [expr {$dx - 0.09}] [expr {$drain_y - 0.15}] [expr {$dx + 0.09}] $dy
+            rect m1 [expr {$rx - 0.09}] [expr {$drain_y - 0.15}] [expr {$rx + 0.09}] $dy
             rect m1 [expr {$dx - 0.13}] [expr {$drain_y - 0.15}] [expr {$rx + 0.13}] [expr {$drain_y + 0.15}]
-            rect m1 [expr {$sx - 0.13}] [expr {$source_y - 0.15}] [expr {$sx + 0.13}] $sy
+            rect m1 [expr {$sx - 0.09}] [expr {$source_y - 0.15}] [expr {$sx + 0.09}] $sy
             rect m1 [expr {$gx - 0.13}] [expr {$gy - 0.08}] [expr {$g1x + 0.13}] [expr {$gy + 0.08}]
             set lower $source
             set upper $drain
