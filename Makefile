@@ -7,10 +7,11 @@ IVFLAGS = -g2012
 
 RTL = rtl/tupnbl_ctrl.sv rtl/tupnbl_cal.sv rtl/tupnbl_clock_gate.sv
 LOGIC_TESTS = tests/logic/core_stub.sv tests/logic/tb_ctrl.sv
+MODEL = model/tupnbl_model.sv
 
-.PHONY: setup all logic layout layout-png test test-python test-logic march crossings flow signoff clean
+.PHONY: setup all logic layout layout-png test test-python test-logic logic-bench model-parameters march crossings flow signoff clean
 
-all: logic build/logic_tests.vvp layout
+all: logic build/logic_tests.vvp build/logic_bench.vvp layout
 
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
@@ -24,13 +25,28 @@ build/march.vvp: benches/soc_driver.sv $(RTL) | build
 build/logic_tests.vvp: $(LOGIC_TESTS) $(RTL) | build
 	$(IVERILOG) $(IVFLAGS) -s tb_ctrl -o $@ $(LOGIC_TESTS) $(RTL)
 
+build/logic_bench.vvp: benches/logic_bench.sv $(MODEL) $(RTL) | build
+	$(IVERILOG) $(IVFLAGS) -s logic_bench -o $@ benches/logic_bench.sv $(MODEL) $(RTL)
+
 test: test-python test-logic
 
 test-python:
 	$(PYTHON) -m pytest -q tests
 
-test-logic: build/logic_tests.vvp
+test-logic: build/logic_tests.vvp logic-bench
 	$(VVP) -n build/logic_tests.vvp
+
+# Controller around the real-number model with its committed tt parameters; fails on any failed
+# check or unknown output
+logic-bench:
+	bash benches/logic.sh
+	grep -q '^failures = 0$$' build/logic/logic_bench.log
+	grep -q '^x_outputs = 0$$' build/logic/logic_bench.log
+
+# Model parameters at tt from the block runs, about 53,000 Newton iterations, copied for the logic bench
+model-parameters: layout
+	signoff sim signoff/tupnbl.toml model --corner tt
+	cp build/signoff/tupnbl.sim.model/spec/model/tt/tupnbl_tt.txt model/tupnbl_tt.txt
 
 # Whole macro at tt: progress while it runs, then each run's response, calibrated code and
 # read-back. The configuration's march time-out, set to hold CI to its time, is lifted here
