@@ -171,7 +171,7 @@ def parameters(read, boost, ramp_run, vdd):
 
 def parameter_text(values, corner, source):
     """The parameter file: a first line naming what made it, then one name and value a line."""
-    lines = [f"# {source}, {corner}"]
+    lines = [f"# {corner} parameters of tupnbl_model, written by {source}"]
     lines += [f"{name} {value:.6g}" for name, value in values.items()]
     return "\n".join(lines) + "\n"
 
@@ -233,7 +233,7 @@ def main():
         values = parameters(read, boost, ramp_run, vdd)
         stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
         parameter_file = folder / f"tupnbl_{corner}.txt"
-        parameter_file.write_text(parameter_text(values, corner, f"python/model_bench.py, {stamp}"))
+        parameter_file.write_text(parameter_text(values, corner, f"python/model_bench.py at {stamp}"))
         model = run_model(folder, parameter_file)
         error = error_pct(model["model_access_ns"], read["access_ns"])
     except (ModelError, read_bench.ReadError, subprocess.CalledProcessError, OSError) as problem:
