@@ -29,7 +29,7 @@ module tupnbl_model #(
 
     localparam int UNITS = 7;
 
-    // parameters, with the block run that sets each
+    // parameters, each with the model bench's deck that sets it
     real vdd_run;             // supply of the runs
     real wl_delay_ns;         // read: CLK rise to wordline rise
     real wl_turn_on_ns;       // read: wordline rise to the start of the cell's steady current, extrapolated
@@ -38,12 +38,12 @@ module tupnbl_model #(
     real sense_delay_ns;      // read: SAE to the weak column's Q
     real write_pulse_ns;      // read: wordline width in a write
     real bank_unit_ff;        // the kit generator's smallest MIM, one bank unit
-    real neg_load_ff;         // boost: bit-line, fixed load and unselected units on NEG, from the step a code
+    real neg_load_ff;         // boost: bit-line and fixed load on NEG beside the seven units, from the step a code
     real contention_mv;       // boost: NEG's offset from the flipping cell's charge
-    real write_ns [0:7];      // boost: wordline rise to the cell's flip at each code
+    real write_ns [0:7];      // boost: wordline rise to the cell's flip at each code, polarity alternating
     real ramp_tau_ns;         // ramp: time constant of the feeder's approach
     real ramp_top;            // ramp: share of VDD that the feeder approaches
-    real powerup_bias_sigma;  // puf: share of ones, as a shift of every cell's offset
+    real powerup_bias_sigma;  // the puf bench's share of ones at tt, as a shift of every cell's offset
     int  powerup_seed;        // fixed seed of the offsets
 
     // boost level, NEG as the divider of the selected plates against everything else on NEG
