@@ -17,6 +17,8 @@ signoff sim, 2026-12-24, schematic), and the march at tt calibrates in 2 cycles 
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, the controller and calibrator are
 synthesisable SystemVerilog, and the whole macro runs in ngspice with the logic in Icarus through d_cosim.
+A real-number SystemVerilog model of the core, whose parameters come from block runs at each corner,
+carries the controller's own bench and the records too long for transistors.
 One data column is drawn in Magic from the kit's generators (`layout/column.tcl`): sixteen bitcells under
 the ordinary logic rules, the precharge, the boosted write driver with its capacitor bank and NEG load, and
 the sense amplifier with an interdigitated input pair. It is clean in DRC and LVS, and its extraction
@@ -81,7 +83,9 @@ delay retimed.
 | boost_code7 (project) | -250 mV or higher | -177.0 to -215.5 mV, deepest at ff_hot (CI, 2026-12-24 at 18:16) | every corner | met |
 | warm_restart (project) | no cell changes | 0 cells in all ten runs (CI, 2026-12-24 at 18:16) | every corner, 2 | met |
 | clear_excess (project) | 300 mV or less | 70.7 to 89.8 mV, worst at ss_cold sample 2 (CI, 2026-12-24 at 18:16) | every corner, 2 | met |
-| model_access, logic_bench, logic_reset, flow_* | | not built yet | | pending |
+| model_access | 15% or less | model read access against the transistor read at the same corner: 2.5% (tt), 4.0% (ss_cold), 8.9% (ff_hot), 5.6% (sf_cold), 4.0% (fs_hot) (model bench, signoff sim, 2026-12-24; model in Icarus against the extracted column) | every corner | met |
+| logic_bench, logic_reset | no failure, no unknown output | 0 failures of 246 checks and 0 unknown outputs, controller around the model with its tt parameters (logic bench, signoff sim, 2026-12-24); the planted fault (calibrator code wrapping from 7 to 0) fails one check | logic | met |
+| flow_routed, flow_slack_slow, flow_slack_fast | 0 violations; slack 0 ns or more, 5% derate, 50 MHz | 0 violations; worst slack 0.379 ns at the slow library (hold, the calibrator's FAIL flop) and 0.129 ns at the fast one (hold, D[14] to DIN[14]) (flow bench, signoff sim, 2026-12-24, routed layout of the kit's stock flow) | slow and fast libraries | met |
 
 The replica's write Vmin at sf_cold, the lowest supply on a 20 mV grid at which it writes both ways, is
 0.66 to 0.76 V at code 0 and 0.54 to 0.68 V at code 7 over the 16 seeds (wmargin, CI, 2026-12-24 at 18:16).
@@ -184,6 +188,10 @@ make setup march
 make setup test
 ```
 
+`make test` includes the logic bench, which runs the controller around the real-number model. `make
+model-parameters` remakes the model's tt parameter file from the block runs at tt (about 53,000 Newton
+iterations), and `make flow` takes the controller through the kit's stock OpenROAD flow (about 2 minutes).
+
 ## Sign-off
 
 `signoff` is the project's sign-off tool and the project needs it installed. `signoff run
@@ -233,14 +241,22 @@ falling input reaches them through a deliberately slow pull-up, so inputs need 0
 0.1 ns of hold against CLK at the pins (hold bench at ss_cold, ff_hot, sf_cold and fs_hot, signoff sim,
 2026-12-24, schematic). An SoC flip-flop launching at CLK rise meets that hold without hold buffers.
 
+Through the kit's stock OpenROAD flow the controller takes 3,743 um2 of cells, with 24 hold delay cells
+the flow added on the paths from the SoC's pins, on a 19,211 um2 die. In synthesis its clock gate is the
+kit's sg13g2_lgcp_1. At 50 MHz it draws 107.6 uW through start-up and 0.85 uW in memory mode with the
+clock gated, of which 51.5 nW is leakage (230 nW at the slow library and 125 C). These are typical-library
+figures from the routed netlist's own start-up activity in Icarus (flow bench, signoff sim, 2026-12-24).
+
 ## Files
 
 | folder | contents |
 |---|---|
 | `spice/` | one subcircuit a file: bitcell, bitcell_replica, precharge, sense_amp, write_driver, bank_driver, replica_column, row_decoder, array_header, clock_gate, input_latch, timing, and the parents column, array and tupnbl_core |
 | `rtl/` | tupnbl_ctrl.sv, tupnbl_cal.sv and the controller's clock gate, tupnbl_clock_gate.sv |
-| `benches/` | ngspice decks of the signoff benches, and the SoC-side logic that the march runs in d_cosim |
-| `python/` | hamming.py (fractional Hamming distance, flipped and ones shares), the march figures, the main job's runner (march_run.py), the PUF bench, the read bench's weak-cell finder (read_bench.py), the restart deck's generator and the layout picture (layout_png.py) |
+| `model/` | tupnbl_model.sv, the real-number model of the core, and its tt parameter file, written by the model bench (`make model-parameters`) |
+| `flow/` | run.sh, which takes the controller through the kit's stock OpenROAD flow, with its configuration and constraints (`make flow`) |
+| `benches/` | ngspice decks of the signoff benches, the SoC-side logic that the march runs in d_cosim, and the logic bench around the model |
+| `python/` | hamming.py (fractional Hamming distance, flipped and ones shares), the march figures, the main job's runner (march_run.py), the PUF bench, the read bench's weak-cell finder (read_bench.py), the restart deck's generator, the model bench (model_bench.py) and the layout picture (layout_png.py) |
 | `tests/` | pytest tests, the controller's Icarus quick tests, planted faults in `tests/faults/` |
 | `layout/` | column.tcl, the Magic script that draws the bitcell, the periphery blocks and the data column |
 | `crossings/` | the crossing corners' configuration and run list (`make crossings`, outside CI) |
