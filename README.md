@@ -18,7 +18,7 @@ signoff sim, 2026-12-24, schematic), and the march at tt calibrates in 2 cycles 
 Every block is a hand-written SPICE subcircuit on the kit's devices, the controller and calibrator are
 synthesisable SystemVerilog, and the whole macro runs in ngspice with the logic in Icarus through d_cosim.
 A real-number SystemVerilog model of the core, whose parameters come from block runs at each corner,
-carries the controller's own bench and the records too long for transistors.
+carries the controller's own bench.
 One data column is drawn in Magic from the kit's generators (`layout/column.tcl`): sixteen bitcells under
 the ordinary logic rules, the precharge, the boosted write driver with its capacitor bank and NEG load, and
 the sense amplifier with an interdigitated input pair. It is clean in DRC and LVS, and its extraction
