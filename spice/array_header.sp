@@ -15,10 +15,10 @@ XMHDR VDDA HDR_N VDD VDD sg13_lv_pmos w=160u l=0.20u ng=32 as=31.9p ad=30.4p ps=
 XCDEC VDDA VSS cap_cmim w=28u l=28u
 
 * ramp bucket
-* 38 fF with the switch junctions is about C_VDDA over 43, so VDDA closes about 1/44 of its gap
-* each cycle and rises 10 to 90% in about 96 cycles (1.92 us at 1.2 V, 27 C). C_VDDA comes out
-* near 1.7 pF, not the 2.0 pF estimated above, because the 46 fF first cut ramped in 1.62 to 1.68 us.
-XCBKT BUCKET VSS cap_cmim w=5.0u l=5.0u
+* 47 fF with the switch junctions is about C_VDDA over 45, so VDDA closes about 1/46 of its gap
+* each cycle and rises 10 to 90% in about 99 cycles (2.0 us at 1.2 V, 27 C). C_VDDA is about
+* 2.1 pF on the extracted column, where a 5.5 um bucket ramped in 2.02 us.
+XCBKT BUCKET VSS cap_cmim w=5.55u l=5.55u
 
 * bucket held at VDD while the feeder is off, so that a restart's first transfer matches a cold start's
 XMBH BUCKET RAMP_EN VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
