@@ -76,8 +76,10 @@ XMNR0C R0_2 HIGH0 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.
 * The pull-up is 0.3 um long because it is off through standby and leaks 8 times less than at 0.13 um.
 XMPD0 WL0 WL0_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND0 WL0 WL0_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-* 17 cells at 2.5 um pitch, 43 um of Metal2 at about 0.2 fF/um
-Cw_WL0 WL0 VSS 9f
+* wire that no extraction holds: the replica column's 4.05 um stretch, 1.4 fF as extracted on a
+* data column, and about 5 um from the driver to the array edge at 0.2 fF/um. The 16 data columns
+* carry their own 22 fF of wordline in their extracted netlist.
+Cw_WL0 WL0 VSS 2.4f
 
 XMPR1A WL1_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR1B WL1_N LOW1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -87,7 +89,7 @@ XMNR1B R1_1 LOW1 R1_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.
 XMNR1C R1_2 HIGH0 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD1 WL1 WL1_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND1 WL1 WL1_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL1 WL1 VSS 9f
+Cw_WL1 WL1 VSS 2.4f
 
 XMPR2A WL2_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR2B WL2_N LOW2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -97,7 +99,7 @@ XMNR2B R2_1 LOW2 R2_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.
 XMNR2C R2_2 HIGH0 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD2 WL2 WL2_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND2 WL2 WL2_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL2 WL2 VSS 9f
+Cw_WL2 WL2 VSS 2.4f
 
 XMPR3A WL3_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR3B WL3_N LOW3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -107,7 +109,7 @@ XMNR3B R3_1 LOW3 R3_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.
 XMNR3C R3_2 HIGH0 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD3 WL3 WL3_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND3 WL3 WL3_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL3 WL3 VSS 9f
+Cw_WL3 WL3 VSS 2.4f
 
 XMPR4A WL4_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR4B WL4_N LOW0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -117,7 +119,7 @@ XMNR4B R4_1 LOW0 R4_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.
 XMNR4C R4_2 HIGH1 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD4 WL4 WL4_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND4 WL4 WL4_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL4 WL4 VSS 9f
+Cw_WL4 WL4 VSS 2.4f
 
 XMPR5A WL5_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR5B WL5_N LOW1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -127,7 +129,7 @@ XMNR5B R5_1 LOW1 R5_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.
 XMNR5C R5_2 HIGH1 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD5 WL5 WL5_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND5 WL5 WL5_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL5 WL5 VSS 9f
+Cw_WL5 WL5 VSS 2.4f
 
 XMPR6A WL6_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR6B WL6_N LOW2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -137,7 +139,7 @@ XMNR6B R6_1 LOW2 R6_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.
 XMNR6C R6_2 HIGH1 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD6 WL6 WL6_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND6 WL6 WL6_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL6 WL6 VSS 9f
+Cw_WL6 WL6 VSS 2.4f
 
 XMPR7A WL7_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR7B WL7_N LOW3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -147,7 +149,7 @@ XMNR7B R7_1 LOW3 R7_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.
 XMNR7C R7_2 HIGH1 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD7 WL7 WL7_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND7 WL7 WL7_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL7 WL7 VSS 9f
+Cw_WL7 WL7 VSS 2.4f
 
 XMPR8A WL8_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR8B WL8_N LOW0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -157,7 +159,7 @@ XMNR8B R8_1 LOW0 R8_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.
 XMNR8C R8_2 HIGH2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD8 WL8 WL8_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND8 WL8 WL8_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL8 WL8 VSS 9f
+Cw_WL8 WL8 VSS 2.4f
 
 XMPR9A WL9_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR9B WL9_N LOW1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -167,7 +169,7 @@ XMNR9B R9_1 LOW1 R9_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.
 XMNR9C R9_2 HIGH2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD9 WL9 WL9_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND9 WL9 WL9_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL9 WL9 VSS 9f
+Cw_WL9 WL9 VSS 2.4f
 
 XMPR10A WL10_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR10B WL10_N LOW2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -177,7 +179,7 @@ XMNR10B R10_1 LOW2 R10_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps
 XMNR10C R10_2 HIGH2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD10 WL10 WL10_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND10 WL10 WL10_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL10 WL10 VSS 9f
+Cw_WL10 WL10 VSS 2.4f
 
 XMPR11A WL11_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR11B WL11_N LOW3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -187,7 +189,7 @@ XMNR11B R11_1 LOW3 R11_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps
 XMNR11C R11_2 HIGH2 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD11 WL11 WL11_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND11 WL11 WL11_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL11 WL11 VSS 9f
+Cw_WL11 WL11 VSS 2.4f
 
 XMPR12A WL12_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR12B WL12_N LOW0 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -197,7 +199,7 @@ XMNR12B R12_1 LOW0 R12_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps
 XMNR12C R12_2 HIGH3 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD12 WL12 WL12_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND12 WL12 WL12_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL12 WL12 VSS 9f
+Cw_WL12 WL12 VSS 2.4f
 
 XMPR13A WL13_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR13B WL13_N LOW1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -207,7 +209,7 @@ XMNR13B R13_1 LOW1 R13_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps
 XMNR13C R13_2 HIGH3 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD13 WL13 WL13_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND13 WL13 WL13_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL13 WL13 VSS 9f
+Cw_WL13 WL13 VSS 2.4f
 
 XMPR14A WL14_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR14B WL14_N LOW2 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -217,7 +219,7 @@ XMNR14B R14_1 LOW2 R14_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps
 XMNR14C R14_2 HIGH3 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD14 WL14 WL14_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND14 WL14 WL14_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL14 WL14 VSS 9f
+Cw_WL14 WL14 VSS 2.4f
 
 XMPR15A WL15_N WLEN VDD VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 XMPR15B WL15_N LOW3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -227,6 +229,6 @@ XMNR15B R15_1 LOW3 R15_2 VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps
 XMNR15C R15_2 HIGH3 VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMPD15 WL15 WL15_N VDD VDD sg13_lv_pmos w=1.50u l=0.30u as=0.510p ad=0.510p ps=3.68u pd=3.68u
 XMND15 WL15 WL15_N VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Cw_WL15 WL15 VSS 9f
+Cw_WL15 WL15 VSS 2.4f
 
 .ends row_decoder
