@@ -11,15 +11,7 @@ Vsoc soc 0 {vdd}
 Vclk clk_src 0 PWL(0 0 300n 0 300.1n {vdd} 310n {vdd} 310.1n 0)
 Vwr wr_src 0 PWL(0 0 285n 0 285.1n {vdd} 315n {vdd} 315.1n 0)
 
-* SoC clock buffer, its last two stages and 100 um of wire to the pin, on the SoC's supply
-* Through a plain 200 ohm resistor, this run stopped where the write pulse ends (time step too small)
-* once the wordline estimate no longer counted the drawn column's wire twice.
-Rclk clk_src clk_in 500
-XMCP1 clk_b clk_in soc soc sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMCN1 clk_b clk_in 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCP2 clk clk_b soc soc sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMCN2 clk clk_b 0 0 sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Cw_clk clk 0 20f
+.include benches/soc_clock.inc
 
 Rwr wr_src wr 500
 Ra0 wr_src a0 500

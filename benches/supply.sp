@@ -8,7 +8,7 @@ Vdd vdd 0 {vdd}
 * SoC side of the pins, kept off the measured supply
 Vsoc soc 0 {vdd}
 Vclk clk_src 0 PULSE(0 {vdd} 20n 100p 100p 9.9n 20n)
-Rclk clk_src clk 200
+.include benches/soc_clock.inc
 
 * write on even cycles, read the same row on odd ones; the row address counts up every pair
 * 9 pairs, the last read in the cycle from 360 ns; from 380 ns the clock runs with no command, as with CEN
