@@ -9,8 +9,10 @@ Vsoc soc 0 {vdd}
 
 * one write of row 5 at 300 ns, then the clock stays low
 Vclk clk_src 0 PWL(0 0 300n 0 300.1n {vdd} 310n {vdd} 310.1n 0)
-Rclk clk_src clk 200
 Vwr wr_src 0 PWL(0 0 285n 0 285.1n {vdd} 315n {vdd} 315.1n 0)
+
+.include benches/soc_clock.inc
+
 Rwr wr_src wr 500
 Ra0 wr_src a0 500
 Ra1 0 a1 500
@@ -74,6 +76,7 @@ XLEAK vcell vcell 0 vcell 0 bitcell
 set num_threads=1
 save i(vdd) i(vcell) v(xcore.wl5)
 tran 2n 1.6u
+rusage all
 
 meas tran i_idle avg i(vdd) from=1.2u to=1.6u
 meas tran i_cell avg i(vcell) from=1.2u to=1.6u
