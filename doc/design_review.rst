@@ -224,9 +224,11 @@ trial runs of the core. The status column says what has been built so far and wh
      - A 5 x 5 um bucket (38 fF) gives 1.90 to 1.96 us at the five conditions and 1.92 us at nominal
        (puf bench, tt, seed 2, outside CI, 2026-12-24, schematic); a 4.9 um square is expected to reach
        2.0 us but has not been run. Array leakage at tt, 85 C is 2.2% of the feeder's charge a cycle, and
-       22% at the 90% point. The bucket is held at VDD while the feeder is off. Open again: with the
-       extracted column the ramp takes 2.39 to 2.43 us (CI of 2026-12-24 at 18:16), and the bucket has
-       not been resized for it.
+       22% at the 90% point. The bucket is held at VDD while the feeder is off. With the extracted
+       column the ramp took 2.39 to 2.43 us (CI of 2026-12-24 at 18:16); a 5.55 um bucket (about 47 fF,
+       about C_VDDA/45 of the 2.1 pF on the extracted column) gives 1.98 and 1.99 us at nominal and 1.96
+       to 2.06 us at the five conditions (puf bench, signoff sim, tt, 2 seeds, 2026-12-24, extracted
+       column).
 
 Review of the held clear
 ------------------------
