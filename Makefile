@@ -9,7 +9,7 @@ RTL = rtl/tupnbl_ctrl.sv rtl/tupnbl_cal.sv rtl/tupnbl_clock_gate.sv
 LOGIC_TESTS = tests/logic/core_stub.sv tests/logic/tb_ctrl.sv
 MODEL = model/tupnbl_model.sv
 
-.PHONY: setup all logic layout layout-png test test-python test-logic logic-bench model-parameters march crossings flow signoff clean
+.PHONY: setup all logic layout layout-png test test-python test-logic logic-bench model-parameters model-parameters-sf-cold cal-sweep plots march crossings flow signoff clean
 
 all: logic build/logic_tests.vvp build/logic_bench.vvp layout
 
@@ -47,6 +47,16 @@ logic-bench:
 model-parameters: layout
 	signoff sim signoff/tupnbl.toml model --corner tt
 	cp build/signoff/tupnbl.sim.model/spec/model/tt/tupnbl_tt.txt model/tupnbl_tt.txt
+
+# Model parameters at sf_cold, the write-ability corner, for the calibration sweep
+model-parameters-sf-cold: layout
+	signoff sim signoff/tupnbl.toml model --corner sf_cold
+	cp build/signoff/tupnbl.sim.model/spec/model/sf_cold/tupnbl_sf_cold.txt model/tupnbl_sf_cold.txt
+
+# Controller around the model over 1,000 replica draws at sf_cold and tt, a few seconds in Icarus.
+# Prints the share of CAL_FAIL and the codes, kept in build/cal_sweep/result.txt.
+cal-sweep:
+	$(PYTHON) python/cal_sweep.py --parts 1000 --seed 1 model/tupnbl_sf_cold.txt model/tupnbl_tt.txt
 
 # Whole macro at tt: progress while it runs, then each run's response, calibrated code and
 # read-back. The configuration's march time-out, set to hold CI to its time, is lifted here
