@@ -58,6 +58,11 @@ model-parameters-sf-cold: layout
 cal-sweep:
 	$(PYTHON) python/cal_sweep.py --parts 1000 --seed 1 model/tupnbl_sf_cold.txt model/tupnbl_tt.txt
 
+# Datasheet pictures from short runs at tt (read, boost and snm benches, about 70,000 Newton
+# iterations in all); the PNGs under doc/ are committed, the waveforms are not
+plots: layout
+	$(PYTHON) python/datasheet_plots.py
+
 # Whole macro at tt: progress while it runs, then each run's response, calibrated code and
 # read-back. The configuration's march time-out, set to hold CI to its time, is lifted here
 # because a run takes longer. Only a failed function fails the job, not a missed budget row.
