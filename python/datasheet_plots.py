@@ -1,6 +1,7 @@
 """Datasheet plots from short bench runs at tt: a read, a boosted write at code 7 and the SNM butterfly."""
 
 import argparse
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -71,11 +72,15 @@ def read_columns(path):
 
 
 def simulate(deck, text):
+    """Run a copy of the deck beside it, with the start-up file that signoff wrote for the bench."""
+    start = deck.parents[3] / "spice"
+    if not (start / ".spiceinit").is_file():
+        raise PlotError(f"no ngspice start-up file in {start}")
     copy = deck.with_name(f"plot_{deck.name}")
     copy.write_text(text)
     with open(copy.with_suffix(".log"), "w") as log:
         subprocess.run(["ngspice", "-b", copy.name], cwd=deck.parent, stdout=log, stderr=subprocess.STDOUT,
-                       check=True)
+                       check=True, env={**os.environ, "SPICE_USERINIT_DIR": str(start)})
     return deck.parent
 
 
@@ -87,8 +92,8 @@ def window(columns, start_ns, stop_ns):
     return {name: [values[index] for index in keep] for name, values in columns.items()}
 
 
-def figure():
-    plot, axes = plt.subplots(figsize=(5.2, 3.0), dpi=90)
+def figure(size=(5.2, 3.0)):
+    plot, axes = plt.subplots(figsize=size, dpi=90)
     axes.grid(True, linewidth=0.3)
     return plot, axes
 
@@ -138,7 +143,7 @@ def snm_plot(out):
     deck = bench_deck("snm")
     writes = [f"wrdata plot_snm_{side}.txt v(xcell.q) v(xcell.qb)" for side in (1, 2)]
     folder = simulate(deck, with_output(deck.read_text(), "dc ", writes))
-    plot, axes = figure()
+    plot, axes = figure((3.6, 3.4))
     for side, label in ((1, "Q forced"), (2, "QB forced")):
         columns = read_columns(folder / f"plot_snm_{side}.txt")
         axes.plot(columns["v(xcell.q)"], columns["v(xcell.qb)"], label=label, linewidth=1)

@@ -73,8 +73,8 @@ kit's worst-case and best-case passives at ss_cold and ff_hot.
 ## Memory mode
 
 Once READY is high, CEN, WEN, A and D pass to the core. A cycle with CEN low and WEN high reads row A, and
-Q holds the word before the next CLK rise. A cycle with CEN and WEN low writes D to row A at the
-calibrated boost code. Every cycle is 20 ns and carries one access.
+the word is on Q within the same cycle, for the SoC to take at the next CLK rise. A cycle with CEN and WEN
+low writes D to row A at the calibrated boost code. Every cycle is 20 ns and carries one access.
 
 | parameter | figure | source |
 |---|---|---|
@@ -82,9 +82,15 @@ calibrated boost code. Every cycle is 20 ns and carries one access.
 | input set-up to CLK rise at the pins | 0.10 ns | hold bench at ss_cold, ff_hot, sf_cold and fs_hot, signoff sim, 2026-12-24, schematic |
 | input hold after CLK rise at the pins | 0.1 ns | same runs; row input_hold at ss_cold met in CI (0 of 25 latched inputs take a change 0.1 ns after CLK rise) |
 | read access, wordline rise to valid sense output | 0.94 to 2.07 ns, worst at ss_cold, limit 4.0 ns | read bench, CI, every corner, extracted column, with a stand-in 3 sigma weak cell on the slowest row |
-| CLK rise to wordline rise | 1.17 ns at tt | model bench at tt, parameter wl_delay_ns (signoff sim, 2026-12-24 22:29 UTC, extracted column) |
+| CLK rise to wordline rise | 1.17 ns at tt, 1.41 ns at sf_cold | model bench at tt (2026-12-24 22:29 UTC) and sf_cold (23:11 UTC), parameter wl_delay_ns, signoff sim, extracted column |
 | bit-line split at SAE | 220.1 mV at sf_cold, up to 522.1 mV elsewhere, limit 150 mV | read bench, CI, extracted column |
 | model read access against transistors | 2.5% (tt), 4.0% (ss_cold), 8.9% (ff_hot), 5.6% (sf_cold), 4.0% (fs_hot), limit 15% | model bench, signoff sim, 2026-12-24, model against the extracted column |
+
+The read below is the read bench's read of row 15 at tt. The wordline opens about 1.2 ns after CLK rise,
+BL falls while BLB stays high, SAE fires at a split of about 440 mV and Q15 falls from the previous
+word's 1 to the row's 0. The wordline closes shortly after SAE, so BL keeps falling to about 0.2 V.
+
+![read at tt](read.png)
 
 The clock gate inside the core passes CLK only in cycles with an access, so CLKC lags CLK by 184 to 374 ps.
 The input latches close one stage earlier, on the gate's own NAND output, which is what keeps the hold at
@@ -102,7 +108,7 @@ so the SoC waits for READY.
 | ramp | 128 | clamp off, the clocked switched-capacitor feeder raises VDDA |
 | main | 4 | main header on |
 | power-up read | 16 | rows 0 to 15 read, each word on Q with PUF_VALID high in the following cycle |
-| calibration | 2 at 1.08 to 1.32 V, 16 at most | each step writes the replica detector to the complement of RQ and back at the present code, from code 0 up |
+| calibration | 2 at 1.08 to 1.32 V, 16 at most | each step writes the replica detector to the complement of RQ and back at the present code, from code 0 up (16 cycles when code 7 fails, logic bench, model) |
 | memory | | READY high |
 
 At code 1, the outcome at every corner, READY rises 156 cycles (3.12 us) after the first clear access.
@@ -117,12 +123,31 @@ If code 7 fails, CAL_FAIL rises with CAL_CODE at 7, after 16 calibration cycles.
 
 ## Write assist
 
-During a write the boost capacitor bank pulls the low bit-line below ground through NEG. Code 0 leaves NEG
-clamped at ground and each code step adds one bank unit (the kit generator's smallest cap_cmim). In this
-kit the cell writes without boost at 1.08 to 1.32 V at every corner, so calibration ends at code 1 and the
-higher codes are margin for the hardest cell, for aging and for lower supplies.
+During a write the boost capacitor bank pulls the low bit-line below ground through NEG. At code 0 no
+unit switches and NEG stays within a few mV of ground, and each code step adds one bank unit (the kit
+generator's smallest cap_cmim). In this kit the cell writes without boost at 1.08 to 1.32 V at every
+corner, so calibration ends at code 1 and the higher codes are margin for the hardest cell, for aging and
+for lower supplies.
 
-NEG_PER_CODE_TABLE
+Lowest NEG in mV during a write at each code, one cell of the extracted column written at every code:
+
+| corner | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | -6.1 | -32.8 | -61.6 | -88.6 | -118.8 | -144.8 | -173.3 | -199.0 |
+| ss_cold | -4.7 | -29.5 | -55.8 | -80.2 | -107.6 | -130.9 | -156.8 | -179.9 |
+| ff_hot | -7.5 | -36.0 | -67.2 | -96.6 | -129.5 | -158.2 | -189.2 | -217.4 |
+| sf_cold | -5.2 | -29.4 | -55.3 | -79.4 | -106.6 | -129.8 | -155.6 | -178.5 |
+| fs_hot | -5.2 | -29.5 | -55.6 | -80.0 | -107.2 | -130.6 | -156.3 | -179.4 |
+
+Run: signoff sim of the boost bench at each corner, 2026-12-24, 23:14 to 23:19 UTC, extracted column with
+the bank driver schematic, 25,218 to 25,499 Newton iterations a corner. The cell flipped at all eight codes
+at every corner. The steps between neighbouring codes are 22.9 to 32.9 mV in these runs.
+
+The write at code 7 below comes from the same boost bench at tt. The cell has already flipped when the
+plates fall, and NEG then takes the low bit-line to -0.20 V, from which it relaxes towards ground before
+the wordline closes.
+
+![write at code 7, tt](write_code7.png)
 
 | figure | value | source |
 |---|---|---|
@@ -167,10 +192,11 @@ margin rather than a yield. In this spread a part that misses code 0 misses ever
 CAL_FAIL, because the boost shortens the write time hardly at all (write_ns alternates between 0.086 and
 0.142 ns with the written polarity at every code at sf_cold) while the spread widens towards code 7.
 
-Run: `make cal-sweep` (python/cal_sweep.py, 1,000 parts, seed 1), 2026-12-24 23:14 UTC, model. The sf_cold
-parameters come from signoff sim of the model bench at sf_cold (the command that
-`make model-parameters-sf-cold` runs, 2026-12-24 23:11 UTC, 54,845 Newton iterations, extracted column, model read access 9.7% from the
-transistors) and the tt parameters from the committed tt file (2026-12-24 22:29 UTC).
+Run: `make cal-sweep` (python/cal_sweep.py, 1,000 parts, seed 1), 2026-12-24 23:14 UTC, model. The
+sf_cold parameters come from signoff sim of the model bench at sf_cold (the command that `make
+model-parameters-sf-cold` runs, 2026-12-24 23:11 UTC, 54,845 Newton iterations, extracted column, model
+read access 9.7% from the transistors) and the tt parameters from the committed tt file (2026-12-24 22:29
+UTC).
 
 ## Power
 
@@ -202,6 +228,16 @@ own are not recorded beside the worst.
 |---|---|---|
 | read static noise margin, worst of 64 samples | 132.2 mV at fs_hot, sample 58, worst of 320 runs, limit 80 mV | snm bench, CI, every corner, 64 samples, extracted bitcell |
 | warm restart | no cell changes in all ten runs | restart bench, CI, every corner, 2 samples |
+
+The butterfly below is the snm bench's cell at tt without mismatch, both halves with the wordline and
+both bit-lines at the supply.
+
+![read butterfly at tt](snm_butterfly.png)
+
+The three pictures are made by `make plots` (python/datasheet_plots.py), which runs the read, boost and
+snm benches at tt through signoff sim and then a copy of each deck that also writes its waveforms
+(2026-12-24, 23:19 to 23:28 UTC, extracted column and extracted bitcell, 7,913 Newton iterations for each
+read run and 25,299 for each boost run).
 
 ## Open items
 
