@@ -84,7 +84,7 @@ low writes D to row A at the calibrated boost code. Every cycle is 20 ns and car
 | read access, wordline rise to valid sense output | 0.94 to 2.07 ns, worst at ss_cold, limit 4.0 ns | read bench, CI, every corner, extracted column, with a stand-in 3 sigma weak cell on the slowest row |
 | CLK rise to wordline rise | 1.17 ns at tt, 1.41 ns at sf_cold | model bench at tt (2026-12-24 22:29 UTC) and sf_cold (23:11 UTC), parameter wl_delay_ns, signoff sim, extracted column |
 | bit-line split at SAE | 220.1 mV at sf_cold, up to 522.1 mV elsewhere, limit 150 mV | read bench, CI, extracted column |
-| model read access against transistors | 2.5% (tt), 4.0% (ss_cold), 8.9% (ff_hot), 5.6% (sf_cold), 4.0% (fs_hot), limit 15% | model bench, signoff sim, 2026-12-24, model against the extracted column |
+| model read access against transistors | 2.5% (tt), 4.0% (ss_cold), 8.9% (ff_hot), 5.6% (sf_cold), 4.0% (fs_hot), limit 15% | model bench, signoff sim, 2026-12-24, model against the extracted column; 9.7% at sf_cold in the run of 23:11 UTC that made the sf_cold parameter file |
 
 The read below is the read bench's read of row 15 at tt. The wordline opens about 1.2 ns after CLK rise,
 BL falls while BLB stays high, SAE fires at a split of about 440 mV and Q15 falls from the previous
@@ -111,14 +111,14 @@ so the SoC waits for READY.
 | calibration | 2 at 1.08 to 1.32 V, 16 at most | each step writes the replica detector to the complement of RQ and back at the present code, from code 0 up (16 cycles when code 7 fails, logic bench, model) |
 | memory | | READY high |
 
-At code 1, the outcome at every corner, READY rises 156 cycles (3.12 us) after the first clear access.
+At code 1, where calibration has ended in every march run so far, READY rises 156 cycles (3.12 us) after the first clear access.
 The first calibration step whose two writes pass ends calibration at that code plus one, saturating at 7.
 If code 7 fails, CAL_FAIL rises with CAL_CODE at 7, after 16 calibration cycles. The limit is 64 cycles.
 
 | figure | value | source |
 |---|---|---|
-| calibration | 2 cycles at code 1, both seeds, limit 64 | march at tt with the time-out lifted, signoff sim, 2026-12-24, 17:17 to 18:14, extracted column. Not met in CI, where every march run stops at its 30-minute time-out |
-| write and read-back after start-up | 256 of 256 cells, both seeds | same march runs. Not met in CI for the same reason; the other corners were last run before the row-hold fix |
+| calibration | 2 cycles at code 1, both seeds, limit 64 | march at tt with the time-out lifted, signoff sim, 2026-12-24, 17:17 to 18:14, extracted column. Pending, because CI has no figure: every march run there stops at its 30-minute time-out |
+| write and read-back after start-up | 256 of 256 cells, both seeds | same march runs. Pending for the same reason; the other corners were last run before the row-hold fix |
 | ramp time | 2.39 to 2.43 us at the five puf conditions, against the 2 us of the PUF row's definition | puf bench, CI, tt, extracted column. Open: the drawn column adds capacitance on VDDA, and a larger feeder bucket has not been run |
 
 ## Write assist
@@ -153,7 +153,7 @@ the wordline closes.
 |---|---|---|
 | step between neighbouring codes | 22.0 mV (sf_cold) to 33.6 mV (ff_hot), limits 15 and 45 mV | boost bench, CI, every corner |
 | NEG at code 7 | -177.0 to -215.5 mV, deepest at ff_hot, limit -250 mV | boost bench, CI, every corner |
-| bit-line low at the calibrated code | -41.3 and -39.3 mV at code 1 | march at tt, both seeds, signoff sim, 2026-12-24, extracted column. Not met in CI (march time-out) |
+| bit-line low at the calibrated code | -41.3 and -39.3 mV at code 1 | march at tt, both seeds, signoff sim, 2026-12-24, extracted column. Pending, because CI has no figure (march time-out) |
 | replica write need | code 0 on all 16 seeds | wmargin bench, CI, sf_cold, 16 seeds |
 | array write need | code 0 on all 16 seeds | same runs |
 | replica write Vmin | 0.66 to 0.76 V at code 0, 0.54 to 0.68 V at code 7, over the 16 seeds | same runs |
@@ -244,5 +244,8 @@ read run and 25,299 for each boost run).
 The whole-macro rows (function, calibration, write read-back, bit-line low and the march's iteration
 budget) have figures only from marches run outside CI, because a march takes about 158,000 Newton
 iterations against a budget of 80,000 and cannot finish inside CI's time. The supply current misses its
-limit and the share of ones misses its stretch, as stated above. The replica column and the periphery other
-than the drawn data column are still schematic.
+limit and the share of ones misses its stretch, as stated above. A reset during the ramp and the release
+of the bit-line hold have figures only from whole-core trials outside the configuration, the crossing
+runs have not been repeated on the extracted column, and the row decoder still adds its wordline wire
+estimate on top of the extracted wordline, so the wordlines are simulated slower than drawn. The replica
+column and the periphery other than the drawn data column are still schematic.
