@@ -90,6 +90,12 @@ delay retimed.
 The replica's write Vmin at sf_cold, the lowest supply on a 20 mV grid at which it writes both ways, is
 0.66 to 0.76 V at code 0 and 0.54 to 0.68 V at code 7 over the 16 seeds (wmargin, CI, 2026-12-24 at 18:16).
 
+Calibration over 1,000 replica draws runs on the model (`make cal-sweep`, seed 1, 2026-12-24), each
+part's replica write Vmin drawn from that spread: no part ends in CAL_FAIL and every part calibrates to
+code 1 in 2 cycles, at sf_cold and at tt. Code 0 would fail only 12.7 sigma out at sf_cold (17.0 at tt),
+an extrapolation far past the 16 seeds that shows the size of the margin, not a yield. The datasheet
+(`doc/datasheet.md`) gives the macro's figures for its users.
+
 The drawn column's own configuration (`signoff/column.toml`) passes in the same CI: DRC clean and LVS
 matched on the bitcell, precharge, sense amplifier, write driver and column, NEG at code 7 through the
 extracted column no lower than -250 mV and the cell written at every corner, and the planted layout fault
@@ -191,6 +197,9 @@ make setup test
 `make test` includes the logic bench, which runs the controller around the real-number model. `make
 model-parameters` remakes the model's tt parameter file from the block runs at tt (about 53,000 Newton
 iterations), and `make flow` takes the controller through the kit's stock OpenROAD flow (about 2 minutes).
+`make cal-sweep` runs the calibration sweep on the model in seconds, `make model-parameters-sf-cold`
+remakes the sf_cold parameter file (about 55,000 iterations) and `make plots` the datasheet's pictures
+(about 67,000).
 
 ## Sign-off
 
@@ -225,7 +234,7 @@ each configuration in `signoff/`.
 | ramp | 128 | clamp off, the clocked switched-capacitor feeder raises VDDA in about 2 us |
 | main | 4 | main header on |
 | power-up read | 16 | rows 0 to 15 read through the sense amplifiers, each word marked by PUF_VALID |
-| calibration | 2 at 1.08 to 1.32 V, 24 at most | each step writes the replica detector to the complement of RQ and back at the current code; the first step whose two writes pass ends calibration at that code plus one, saturating at 7, and CAL_FAIL rises if code 7 fails |
+| calibration | 2 at 1.08 to 1.32 V, 16 at most | each step writes the replica detector to the complement of RQ and back at the current code; the first step whose two writes pass ends calibration at that code plus one, saturating at 7, and CAL_FAIL rises if code 7 fails |
 | memory | | READY high; CEN, WEN, A and D pass to the core |
 
 During start-up the controller drives the core itself and ignores CEN and PUF_REQ, so the SoC waits for
@@ -261,4 +270,4 @@ figures from the routed netlist's own start-up activity in Icarus (flow bench, s
 | `layout/` | column.tcl, the Magic script that draws the bitcell, the periphery blocks and the data column |
 | `crossings/` | the crossing corners' configuration and run list (`make crossings`, outside CI) |
 | `signoff/` | the macro's configuration with the locked limits, the drawn column's configuration (`column.toml`) and the pending list |
-| `doc/` | the design review table, the log of design failures, the crossing runs and the layout picture |
+| `doc/` | the datasheet and its pictures, the design review table, the log of design failures, the crossing runs and the layout picture |
