@@ -262,10 +262,10 @@ figures from the routed netlist's own start-up activity in Icarus (flow bench, s
 |---|---|
 | `spice/` | one subcircuit a file: bitcell, bitcell_replica, precharge, sense_amp, write_driver, bank_driver, replica_column, row_decoder, array_header, clock_gate, input_latch, timing, and the parents column, array and tupnbl_core |
 | `rtl/` | tupnbl_ctrl.sv, tupnbl_cal.sv and the controller's clock gate, tupnbl_clock_gate.sv |
-| `model/` | tupnbl_model.sv, the real-number model of the core, and its tt parameter file, written by the model bench (`make model-parameters`) |
+| `model/` | tupnbl_model.sv, the real-number model of the core, and its tt and sf_cold parameter files, written by the model bench (`make model-parameters`, `make model-parameters-sf-cold`) |
 | `flow/` | run.sh, which takes the controller through the kit's stock OpenROAD flow, with its configuration and constraints (`make flow`) |
 | `benches/` | ngspice decks of the signoff benches, the SoC-side logic that the march runs in d_cosim, and the logic bench around the model |
-| `python/` | hamming.py (fractional Hamming distance, flipped and ones shares), the march figures, the main job's runner (march_run.py), the PUF bench, the read bench's weak-cell finder (read_bench.py), the restart deck's generator, the model bench (model_bench.py) and the layout picture (layout_png.py) |
+| `python/` | hamming.py (fractional Hamming distance, flipped and ones shares), the march figures, the main job's runner (march_run.py), the PUF bench, the read bench's weak-cell finder (read_bench.py), the restart deck's generator, the model bench (model_bench.py), the calibration sweep on the model (cal_sweep.py), the datasheet's pictures (datasheet_plots.py) and the layout picture (layout_png.py) |
 | `tests/` | pytest tests, the controller's Icarus quick tests, planted faults in `tests/faults/` |
 | `layout/` | column.tcl, the Magic script that draws the bitcell, the periphery blocks and the data column |
 | `crossings/` | the crossing corners' configuration and run list (`make crossings`, outside CI) |
