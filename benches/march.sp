@@ -10,7 +10,8 @@
 * supply and clock
 Vdd vdd 0 {vdd}
 Vclk clk_src 0 PULSE(0 {vdd} 10n 100p 100p {tcycle/2-100p} {tcycle})
-Rclk clk_src clk 200
+Vsoc soc 0 {vdd}
+.include benches/soc_clock.inc
 Vrst rst_src 0 PWL(0 0 30n 0 30.1n {vdd})
 Rrst rst_src rst_n 500
 
@@ -37,6 +38,7 @@ Cq14 q14 0 3f
 Cq15 q15 0 3f
 
 .csparam vhalf={vdd/2}
+.csparam t_loose={120*tcycle}
 
 * A looser tolerance than the other benches, which the march needs to stay inside its iteration budget.
 * The clear keeps the other benches' charge floor for the truncation check; the ramp and the accesses
@@ -59,13 +61,16 @@ save v(puf_valid) v(ready) v(done) v(xcore.vdda) v(ramp_en)
 set xtrtol=7
 * The ramp runs no access, so it takes a looser tolerance, which brings its steps close to the 0.2 ns
 * cap. The accesses go back to reltol 1e-3 at the default charge floor; after such a ramp, at 1e-15 they
-* stopped at 3.95 us with a time step too small (tt, seed 1). ngspice reports the first stop as too many
-* iterations without convergence; that is the pause, and the run goes on from its last point.
+* stopped at 3.95 us with a time step too small (tt, seed 1). The tolerance tightens 8 cycles before
+* the ramp's end, because a switch at the main header's turn-on stopped one run there. ngspice reports
+* the first stop as too many iterations without convergence; that is the pause, and the run goes on
+* from its last point.
 stop when v(ramp_en) > 0.5
 run
 delete all
 option reltol=3e-3 chgtol=1e-14
-stop when v(ramp_en) < 0.5
+let t_tight = time[length(time) - 1] + t_loose
+stop when time > $&t_tight
 resume
 delete all
 option reltol=1e-3
