@@ -5,15 +5,18 @@
 * Each plate line carries its unit share of 17 banks (17, 34 and 68 units of 6.3 fF) and about
 * 45 um of Metal1 across the columns (12 fF), so each NAND is 17 times the per-column driver it
 * replaces and the plates fall at the old rate.
-XMP1 PLATE0 BST VDD VDD sg13_lv_pmos w=5.0u l=0.13u as=1.70p ad=1.70p ps=10.68u pd=10.68u
+* The BST PMOS only lifts a plate after the boost, when the clamp already holds NEG, so it is a
+* quarter of the NMOS width and BST drives 26 um less gate in every write. The plates then rise
+* 0.44 ns after the clamp closes at tt, not 0.27 ns.
+XMP1 PLATE0 BST VDD VDD sg13_lv_pmos w=1.25u l=0.13u as=0.425p ad=0.425p ps=3.18u pd=3.18u
 XMP2 PLATE0 CODE0 VDD VDD sg13_lv_pmos w=5.0u l=0.13u as=1.70p ad=1.70p ps=10.68u pd=10.68u
 XMN1 PLATE0 BST N0 VSS sg13_lv_nmos w=5.0u l=0.13u as=1.70p ad=1.70p ps=10.68u pd=10.68u
 XMN2 N0 CODE0 VSS VSS sg13_lv_nmos w=5.0u l=0.13u as=1.70p ad=1.70p ps=10.68u pd=10.68u
-XMP3 PLATE1 BST VDD VDD sg13_lv_pmos w=10u l=0.13u as=3.40p ad=3.40p ps=20.68u pd=20.68u
+XMP3 PLATE1 BST VDD VDD sg13_lv_pmos w=2.5u l=0.13u as=0.85p ad=0.85p ps=5.68u pd=5.68u
 XMP4 PLATE1 CODE1 VDD VDD sg13_lv_pmos w=10u l=0.13u as=3.40p ad=3.40p ps=20.68u pd=20.68u
 XMN3 PLATE1 BST N1 VSS sg13_lv_nmos w=10u l=0.13u as=3.40p ad=3.40p ps=20.68u pd=20.68u
 XMN4 N1 CODE1 VSS VSS sg13_lv_nmos w=10u l=0.13u as=3.40p ad=3.40p ps=20.68u pd=20.68u
-XMP5 PLATE2 BST VDD VDD sg13_lv_pmos w=20u l=0.13u as=6.80p ad=6.80p ps=40.68u pd=40.68u
+XMP5 PLATE2 BST VDD VDD sg13_lv_pmos w=5.0u l=0.13u as=1.70p ad=1.70p ps=10.68u pd=10.68u
 XMP6 PLATE2 CODE2 VDD VDD sg13_lv_pmos w=20u l=0.13u as=6.80p ad=6.80p ps=40.68u pd=40.68u
 XMN5 PLATE2 BST N2 VSS sg13_lv_nmos w=20u l=0.13u as=6.80p ad=6.80p ps=40.68u pd=40.68u
 XMN6 N2 CODE2 VSS VSS sg13_lv_nmos w=20u l=0.13u as=6.80p ad=6.80p ps=40.68u pd=40.68u
