@@ -84,6 +84,7 @@ foreach i 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(xcore.dl$i)
 end
 tran 0.1n 46n
+rusage all
 
 * pin to pin timing of this run
 meas tran t_clk when v(clk)=$&vhalf rise=1
