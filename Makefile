@@ -3,11 +3,12 @@
 IVERILOG ?= iverilog
 VVP ?= vvp
 PYTHON ?= python3
-IVFLAGS = -g2012
+IVFLAGS = -g2012 -I tests/logic
 
 RTL = rtl/tupnbl_ctrl.sv rtl/tupnbl_cal.sv rtl/tupnbl_clock_gate.sv
 LOGIC_TESTS = tests/logic/core_stub.sv tests/logic/tb_ctrl.sv
 MODEL = model/tupnbl_model.sv
+HARNESS = tests/logic/ctrl_harness.svh tests/logic/ctrl_checks.svh tests/logic/model_core.svh
 
 .PHONY: setup all logic layout layout-png test test-python test-logic logic-bench model-parameters model-parameters-sf-cold cal-sweep plots march crossings flow signoff clean
 
@@ -22,10 +23,10 @@ logic: build/march.vvp
 build/march.vvp: benches/soc_driver.sv $(RTL) | build
 	$(IVERILOG) $(IVFLAGS) -s tupnbl_soc -o $@ benches/soc_driver.sv $(RTL)
 
-build/logic_tests.vvp: $(LOGIC_TESTS) $(RTL) | build
+build/logic_tests.vvp: $(LOGIC_TESTS) $(HARNESS) $(RTL) | build
 	$(IVERILOG) $(IVFLAGS) -s tb_ctrl -o $@ $(LOGIC_TESTS) $(RTL)
 
-build/logic_bench.vvp: benches/logic_bench.sv $(MODEL) $(RTL) | build
+build/logic_bench.vvp: benches/logic_bench.sv $(HARNESS) $(MODEL) $(RTL) | build
 	$(IVERILOG) $(IVFLAGS) -s logic_bench -o $@ benches/logic_bench.sv $(MODEL) $(RTL)
 
 test: test-python test-logic

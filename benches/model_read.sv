@@ -3,50 +3,16 @@
 
 module model_read;
 
-    logic        CLK = 1'b0;
-    logic        RST_N = 1'b0;
-    logic        CEN = 1'b1, WEN = 1'b1, PUF_REQ = 1'b0;
-    logic [3:0]  A = 4'd0;
-    logic [15:0] D = 16'h0000;
-    logic        READY, PUF_VALID, CAL_FAIL, RD, WR, CLR, RWR, RDATA, RAMP_EN, HDR_N, VCLAMP, RQ;
-    logic [2:0]  CAL_CODE, CODE;
-    logic [3:0]  CORE_A;
-    logic [15:0] DIN, Q;
-    real         supply = 0.0;
-
-    always #10 CLK = !CLK;
-
-    tupnbl_ctrl controller (
-        .CLK(CLK), .RST_N(RST_N), .CEN(CEN), .WEN(WEN), .A(A), .D(D), .PUF_REQ(PUF_REQ),
-        .READY(READY), .PUF_VALID(PUF_VALID), .CAL_FAIL(CAL_FAIL), .CAL_CODE(CAL_CODE),
-        .CORE_A(CORE_A), .RD(RD), .WR(WR), .CLR(CLR), .RWR(RWR), .RDATA(RDATA), .CODE(CODE),
-        .DIN(DIN), .RAMP_EN(RAMP_EN), .HDR_N(HDR_N), .VCLAMP(VCLAMP), .RQ(RQ)
-    );
-
-    tupnbl_model model (
-        .VDD(supply), .VSS(0.0), .CLK(CLK), .A(CORE_A), .RD(RD), .WR(WR), .CLR(CLR), .RWR(RWR),
-        .RDATA(RDATA), .CODE(CODE), .DIN(DIN), .Q(Q), .RQ(RQ), .RAMP_EN(RAMP_EN), .HDR_N(HDR_N),
-        .VCLAMP(VCLAMP)
-    );
-
-    // one SoC access, launched on CLK fall
-    task automatic access(input logic write, input logic [3:0] row, input logic [15:0] data);
-        @(negedge CLK);
-        #1;
-        CEN = 1'b0;
-        WEN = !write;
-        A = row;
-        D = data;
-        @(negedge CLK);
-        #1;
-        CEN = 1'b1;
-        WEN = 1'b1;
-    endtask
+    `include "ctrl_harness.svh"
+    `include "model_core.svh"
 
     initial begin
         realtime rise;
+        logic [15:0] word;
 
-        #0.1 supply = model.vdd_run;
+        RST_N = 1'b0;
+        soc_idle();
+        #0.1 supply = core.vdd_run;
         repeat (3) @(posedge CLK);
         #3 RST_N = 1'b1;
         for (int cycle = 0; cycle < 400 && READY !== 1'b1; cycle++)
@@ -57,9 +23,13 @@ module model_read;
         end
 
         // write rows 14 and 15, read 14, then time the read of 15 from its CLK rise
-        access(1'b1, 4'd14, 16'haaaa);
-        access(1'b1, 4'd15, 16'h5555);
-        access(1'b0, 4'd14, 16'h0000);
+        soc_write(4'd14, 16'haaaa);
+        soc_write(4'd15, 16'h5555);
+        soc_read(4'd14, word);
+        if (word !== 16'haaaa) begin
+            $display("model_read: row 14 read %h, not aaaa", word);
+            $finish_and_return(1);
+        end
         @(negedge CLK);
         #1;
         CEN = 1'b0;
@@ -71,9 +41,9 @@ module model_read;
             $display("model_read: row 15 read %h, not 5555", Q);
             $finish_and_return(1);
         end
-        $display("model_access_ns = %.4f", $realtime - rise - model.wl_delay_ns);
+        $display("model_access_ns = %.4f", $realtime - rise - core.wl_delay_ns);
         $display("model_code = %0d", CAL_CODE);
-        $display("model_bl_low_mv = %.2f", 1000.0 * model.bitline_low);
+        $display("model_bl_low_mv = %.2f", 1000.0 * core.bitline_low);
         $finish;
     end
 

@@ -3,31 +3,12 @@
 
 module activity_tb;
 
-    logic        CLK = 1'b0;
-    logic        RST_N = 1'b0;
-    logic        CEN = 1'b1;
-    logic        WEN = 1'b1;
-    logic        PUF_REQ = 1'b0;
-    logic [3:0]  A = 4'd0;
-    logic [15:0] D = 16'h0000;
-    logic        READY, PUF_VALID, CAL_FAIL;
-    logic [2:0]  CAL_CODE, CODE;
-    logic [3:0]  CORE_A;
-    logic        RD, WR, CLR, RWR, RDATA, RAMP_EN, HDR_N, VCLAMP, RQ;
-    logic [15:0] DIN, Q;
+    `include "ctrl_harness.svh"
+
     string       window;
     string       dump;
     int          cycles;
     int          valid_words;
-
-    always #10 CLK = !CLK;
-
-    tupnbl_ctrl dut (
-        .CLK(CLK), .RST_N(RST_N), .CEN(CEN), .WEN(WEN), .A(A), .D(D), .PUF_REQ(PUF_REQ),
-        .READY(READY), .PUF_VALID(PUF_VALID), .CAL_FAIL(CAL_FAIL), .CAL_CODE(CAL_CODE),
-        .CORE_A(CORE_A), .RD(RD), .WR(WR), .CLR(CLR), .RWR(RWR), .RDATA(RDATA), .CODE(CODE),
-        .DIN(DIN), .RAMP_EN(RAMP_EN), .HDR_N(HDR_N), .VCLAMP(VCLAMP), .RQ(RQ)
-    );
 
     // The replica writes at code 0, as in the transistor runs at 1.08 to 1.32 V.
     core_stub core (
@@ -44,6 +25,8 @@ module activity_tb;
     // The start-up window runs from reset release to READY, the memory window
     // over 100 idle cycles once READY is high.
     initial begin
+        RST_N = 1'b0;
+        soc_idle();
         if (!$value$plusargs("window=%s", window) || !$value$plusargs("vcd=%s", dump)) begin
             $display("ERROR activity_tb needs +window=startup|memory and +vcd=FILE");
             $fatal(1);

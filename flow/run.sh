@@ -69,7 +69,7 @@ slack_fast=$(slack fast)
 # stand-in, with the kit's cell models stripped of their timing checks
 sed -e '/^\s*specify/,/^\s*endspecify/d' -e 's/delayed_//g' \
     "$flow_home/platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v" > "$work/cells.v"
-iverilog -g2012 -s activity_tb -o "$work/activity.vvp" "$root/flow/activity_tb.sv" \
+iverilog -g2012 -I "$root/tests/logic" -s activity_tb -o "$work/activity.vvp" "$root/flow/activity_tb.sv" \
     "$root/tests/logic/core_stub.sv" "$results/6_final.v" "$work/cells.v" \
     || fail "the routed netlist did not compile"
 for window in startup memory; do

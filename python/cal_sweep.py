@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["benches/cal_sweep.sv", "model/tupnbl_model.sv", "rtl/tupnbl_ctrl.sv", "rtl/tupnbl_cal.sv",
            "rtl/tupnbl_clock_gate.sv"]
+HARNESS = "tests/logic"
 CODES = range(8)
 NEVER = 8
 
@@ -138,7 +139,7 @@ def run_bench(folder, parameter_file, needs):
     needs_file = folder / "needs.txt"
     needs_file.write_text("# need_one need_zero, one part a line\n" + "".join(f"{n} {n}\n" for n in needs))
     build = folder / "cal_sweep.vvp"
-    subprocess.run(["iverilog", "-g2012", "-s", "cal_sweep", "-o", str(build),
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / HARNESS), "-s", "cal_sweep", "-o", str(build),
                     *(str(ROOT / source) for source in SOURCES)], check=True)
     run = subprocess.run(["vvp", "-n", str(build), f"+parameters={parameter_file}", f"+needs={needs_file}"],
                          capture_output=True, text=True)

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 MODEL = "model/tupnbl_model.sv"
 MODEL_BENCH = "benches/model_read.sv"
 RTL = ["rtl/tupnbl_ctrl.sv", "rtl/tupnbl_cal.sv", "rtl/tupnbl_clock_gate.sv"]
+HARNESS = "tests/logic"
 BANK_UNIT_FF = 6.3
 CODES = range(8)
 CLOCK_NS = 20.0
@@ -26,7 +27,6 @@ POWERUP_ONES_PCT = 36.1
 POWERUP_SEED = 1
 
 _VALUE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S+)\s*$", re.I)
-_ITERATIONS = re.compile(r"^Total iterations\s*=\s*(\d+)", re.M)
 
 # the read deck's own figures, and what the model takes from the same run
 READ_SAVE = ("save v(xcore.sae)", "save v(clk) v(xcore.sae)")
@@ -88,32 +88,6 @@ def with_cells(template, header, netlist):
     """A plain deck with the corner's header and the simulated cells after its title line."""
     title, _, body = template.partition("\n")
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
-
-
-def figures(text, names):
-    """The named figures from an ngspice log, its last value of each, and its Newton iterations."""
-    if fatal := read_bench._FATAL.search(text):
-        raise ModelError(f"ngspice: {fatal[0].strip()}")
-    failed = [match[1] or match[2] for match in map(read_bench._FAILED.match, text.splitlines()) if match]
-    if bad := [name for name in failed if not read_bench.MAY_FAIL.match(name.lower())]:
-        raise ModelError(f"the measure {bad[0]} failed")
-    values = {}
-    for line in text.splitlines():
-        if match := _VALUE.match(line):
-            try:
-                values[match[1].lower()] = float(match[2])
-            except ValueError:
-                continue
-    found = {}
-    for name in names:
-        if name not in values or not math.isfinite(values[name]):
-            raise ModelError(f"the log holds no {name}")
-        found[name] = values[name]
-    iterations = _ITERATIONS.findall(text)
-    if not iterations:
-        raise ModelError("the log holds no iteration count")
-    found["iterations"] = int(iterations[-1])
-    return found
 
 
 def divider(neg_mv, vdd):
@@ -198,7 +172,8 @@ def run_model(folder, parameter_file):
     """The model and the controller in Icarus; the model's figures from its bench."""
     build = folder / "model_read.vvp"
     sources = [str(ROOT / path) for path in [MODEL_BENCH, MODEL, *RTL]]
-    subprocess.run(["iverilog", "-g2012", "-s", "model_read", "-o", str(build), *sources], check=True)
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / HARNESS), "-s", "model_read", "-o", str(build), *sources],
+                   check=True)
     run = subprocess.run(["vvp", "-n", str(build), f"+parameters={parameter_file}"], capture_output=True,
                          text=True)
     (folder / "model_read.log").write_text(run.stdout + run.stderr)
@@ -226,9 +201,9 @@ def main():
                                 header, netlist)
         ramp_deck = with_cells((ROOT / "benches/ramp.sp").read_text(), header, netlist)
 
-        read = figures(simulate(folder, "read", read_deck), READ_FIGURES)
-        boost = figures(simulate(folder, "boost", boost_deck), BOOST_FIGURES)
-        ramp_run = figures(simulate(folder, "ramp", ramp_deck), RAMP_FIGURES)
+        read = read_bench.figures(simulate(folder, "read", read_deck), READ_FIGURES)
+        boost = read_bench.figures(simulate(folder, "boost", boost_deck), BOOST_FIGURES)
+        ramp_run = read_bench.figures(simulate(folder, "ramp", ramp_deck), RAMP_FIGURES)
 
         values = parameters(read, boost, ramp_run, vdd)
         stamp = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")

@@ -1,5 +1,6 @@
 """Read bench: access time and bit-line split, with a stand-in 3 sigma weak cell in the simulated column."""
 
+import math
 import os
 import re
 import signal
@@ -70,8 +71,11 @@ def deck(template, header, netlist, named, root, column=WEAK_COLUMN, row=WEAK_RO
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 
-def evaluate(text):
-    """Figures from the ngspice log. A failed measure other than a bit's capped time voids the run."""
+def figures(text, names):
+    """The named figures from an ngspice log, its last value of each, and its Newton iterations.
+
+    A failed measure other than a bit's capped time voids the run.
+    """
     if fatal := _FATAL.search(text):
         raise ReadError(f"ngspice: {fatal[0].strip()}")
     failed = [match[1] or match[2] for match in map(_FAILED.match, text.splitlines()) if match]
@@ -84,16 +88,21 @@ def evaluate(text):
                 values[match[1].lower()] = float(match[2])
             except ValueError:
                 continue
-    figures = {}
-    for name in ("access_ns", "split_mv"):
-        if name not in values:
+    found = {}
+    for name in names:
+        if name not in values or not math.isfinite(values[name]):
             raise ReadError(f"the log holds no {name}")
-        figures[name] = values[name]
+        found[name] = values[name]
     iterations = _ITERATIONS.findall(text)
     if not iterations:
         raise ReadError("the log holds no iteration count")
-    figures["iterations"] = float(iterations[-1])
-    return figures
+    found["iterations"] = int(iterations[-1])
+    return found
+
+
+def evaluate(text):
+    """The read's own figures from its ngspice log."""
+    return figures(text, ("access_ns", "split_mv"))
 
 
 def main():

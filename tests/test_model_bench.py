@@ -55,28 +55,6 @@ def test_error_either_way():
         model_bench.error_pct(1.0, 0.0)
 
 
-LOG = """slope_mv_ns = 1.2e+03
-wl_turn_on_ns = 6.0e-02
-Total iterations = 7900
-"""
-
-
-def test_figures_from_log():
-    found = model_bench.figures(LOG, ("slope_mv_ns", "wl_turn_on_ns"))
-    assert found == {"slope_mv_ns": pytest.approx(1200), "wl_turn_on_ns": pytest.approx(0.06), "iterations": 7900}
-
-
-def test_missing_figure_failed_measure_or_stop_fails():
-    with pytest.raises(model_bench.ModelError):
-        model_bench.figures(LOG, ("slope_mv_ns", "sense_delay_ns"))
-    with pytest.raises(model_bench.ModelError):
-        model_bench.figures("Error: measure  t_split_40  :  out of interval\n" + LOG, ("slope_mv_ns",))
-    with pytest.raises(model_bench.ModelError):
-        model_bench.figures("doAnalyses: TRAN:  Timestep too small\n" + LOG, ("slope_mv_ns",))
-    with pytest.raises(model_bench.ModelError):
-        model_bench.figures(LOG.replace("Total iterations = 7900\n", ""), ("slope_mv_ns",))
-
-
 def test_template_without_its_save_line_fails():
     with pytest.raises(model_bench.ModelError):
         model_bench.add_measures("title\n.control\n.endc\n", model_bench.READ_SAVE, "")

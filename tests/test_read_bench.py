@@ -67,3 +67,27 @@ def test_failed_split_or_garbled_log_fails():
         read_bench.evaluate(LOG.replace("split_mv = 2.101e+02\n", ""))
     with pytest.raises(read_bench.ReadError):
         read_bench.evaluate(LOG + "Error: no such device or model name x3\n")
+
+
+BLOCK_LOG = """slope_mv_ns = 1.2e+03
+wl_turn_on_ns = 6.0e-02
+Total iterations = 7900
+"""
+
+
+def test_figures_of_a_block_run():
+    found = read_bench.figures(BLOCK_LOG, ("slope_mv_ns", "wl_turn_on_ns"))
+    assert found == {"slope_mv_ns": pytest.approx(1200), "wl_turn_on_ns": pytest.approx(0.06), "iterations": 7900}
+
+
+def test_missing_figure_failed_measure_or_stop_fails():
+    with pytest.raises(read_bench.ReadError):
+        read_bench.figures(BLOCK_LOG, ("slope_mv_ns", "sense_delay_ns"))
+    with pytest.raises(read_bench.ReadError):
+        read_bench.figures("Error: measure  t_split_40  :  out of interval\n" + BLOCK_LOG, ("slope_mv_ns",))
+    with pytest.raises(read_bench.ReadError):
+        read_bench.figures("doAnalyses: TRAN:  Timestep too small\n" + BLOCK_LOG, ("slope_mv_ns",))
+    with pytest.raises(read_bench.ReadError):
+        read_bench.figures(BLOCK_LOG.replace("Total iterations = 7900\n", ""), ("slope_mv_ns",))
+    with pytest.raises(read_bench.ReadError):
+        read_bench.figures(BLOCK_LOG.replace("6.0e-02", "nan"), ("slope_mv_ns", "wl_turn_on_ns"))
