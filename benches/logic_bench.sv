@@ -8,8 +8,8 @@ module logic_bench;
 
     `include "ctrl_checks.svh"
 
-    // Reset test. Every output bit is sampled 2 ns after each CLK edge, and each bit ever unknown
-    // counts once.
+    // Reset test. From the first assertion of RST_N every output bit is sampled 2 ns after each CLK
+    // edge, Q while PUF_VALID is high or after a memory-mode read, and each bit ever unknown counts once.
     logic [36:0] x_control = '0;
     logic [15:0] x_q = '0;
 

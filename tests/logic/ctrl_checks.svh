@@ -1,6 +1,7 @@
-// Start-up trace and checks shared by the controller's checking testbenches, after ctrl_harness.svh.
-// The testbench names its core (a stand-in or the model) core, and defines soc_busy, expected_word
-// and replica_powerup_state for its core.
+// Start-up trace and checks of the controller's checking testbenches, included after ctrl_harness.svh
+
+    // The testbench names its core (the stand-in or the model) core, and defines soc_busy,
+    // expected_word and replica_powerup_state for it.
 
     localparam int MAX_TRACE = 600;
 
@@ -21,8 +22,7 @@
         end
     endtask
 
-    // Unknown outputs are looked for from the first assertion of RST_N on, and Q only while it
-    // must be known (under PUF_VALID or after a memory-mode read).
+    // unknown outputs count from the first assertion of RST_N
     bit xcheck = 0;
 
     function automatic logic [36:0] controls();
