@@ -59,21 +59,21 @@ end
 save v(puf_valid) v(ready) v(done) v(xcore.vdda) v(ramp_en)
 * The bridges would otherwise cut the analog truncation tolerance to 1.
 set xtrtol=7
-* The ramp runs no access, so it takes a looser tolerance, which brings its steps close to the 0.2 ns
-* cap. The accesses go back to reltol 1e-3 at the default charge floor; after such a ramp, at 1e-15 they
-* stopped at 3.95 us with a time step too small (tt, seed 1). The tolerance tightens 8 cycles before
+* The ramp runs no access, so it takes a looser tolerance and charge floor, which bring its steps close
+* to the 0.2 ns cap. The accesses go back to reltol 1e-3 at a 1e-14 charge floor; after such a ramp, at
+* 1e-15 they stopped at 3.95 us with a time step too small (tt, seed 1). The tolerance tightens 8 cycles before
 * the ramp's end, because a switch at the main header's turn-on stopped one run there. ngspice reports
 * the first stop as too many iterations without convergence; that is the pause, and the run goes on
 * from its last point.
 stop when v(ramp_en) > 0.5
 run
 delete all
-option reltol=3e-3 chgtol=1e-14
+option reltol=5e-3 chgtol=1e-13
 let t_tight = time[length(time) - 1] + t_loose
 stop when time > $&t_tight
 resume
 delete all
-option reltol=1e-3
+option reltol=1e-3 chgtol=1e-14
 
 * The SoC driver raises DONE once it has printed its figures; 5 us covers a calibration of about 60 cycles.
 stop when v(done) > 0.5

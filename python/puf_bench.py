@@ -15,7 +15,7 @@ SETTLED_V = 0.1
 CONDITIONS = [("nominal", 1.2, 27), ("low_cold", 1.08, -20), ("low_hot", 1.08, 85),
               ("high_cold", 1.32, -20), ("high_hot", 1.32, 85)]
 CLAMP_NS, RAMP_CYCLES, MAIN_CYCLES, CYCLE_NS = 100, 128, 4, 20
-METHOD, RELTOL, MAX_STEP_NS = "gear", 1e-3, 0.5
+METHOD, RELTOL, CHGTOL, MAX_STEP_NS = "gear", 3e-3, 1e-14, 0.5
 _VALUE = re.compile(r"^\s*([a-z]\w*)\s*=\s*(\S+)\s*$")
 _FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|no such command", re.I | re.M)
 
@@ -37,8 +37,9 @@ def deck(header, netlist, root, index):
     lines = [
         f"* puf: power-up response at {vdd} V, {temp} C",
         f".include {header}",
-        "* Gear at 1e-3 keeps the bits of the 1e-4 run in fewer iterations; trap or a longer step stops some draws early in the ramp",
-        f".option method={METHOD} reltol={RELTOL} chgtol=1e-15",
+        "* Gear at 3e-3 with a 1e-14 charge floor keeps the bits of the 1e-3 run (and so of the 1e-4 run) in fewer",
+        "* iterations; trap or a longer step stops some draws early in the ramp",
+        f".option method={METHOD} reltol={RELTOL} chgtol={CHGTOL}",
         f".include {netlist}",
         *(f".include {root}/spice/{block}.sp" for block in ("replica_column", "array")),
         f".temp {temp}", f".param vdd={vdd}",
@@ -119,22 +120,23 @@ def main():
                               if not line.lower().startswith((".temp", ".param vdd"))))
     runs = []
 
-    # the ngspice processes stop with this script
+    # the ngspice process stops with this script
     def stop(signum, frame):
-        for _, _, run in runs:
+        for run in runs:
             run.terminate()
         sys.exit(1)
 
     signal.signal(signal.SIGTERM, stop)
+    # The conditions run one after the other, so the bench holds one core like every other run and the
+    # marches beside it in CI keep theirs.
+    text, failed = "", []
     for index, (name, _, _) in enumerate(CONDITIONS):
         (folder / f"puf_{name}.sp").write_text(deck(header, os.environ["SIGNOFF_NETLIST"], root, index))
-        log = open(folder / f"puf_{name}.log", "w")
-        runs.append((name, log, subprocess.Popen(["ngspice", "-b", f"puf_{name}.sp"], cwd=folder,
-                                                 stdout=log, stderr=subprocess.STDOUT)))
-    text, failed = "", []
-    for name, log, run in runs:
-        code = run.wait()
-        log.close()
+        with open(folder / f"puf_{name}.log", "w") as log:
+            run = subprocess.Popen(["ngspice", "-b", f"puf_{name}.sp"], cwd=folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+            runs.append(run)
+            code = run.wait()
         part = (folder / f"puf_{name}.log").read_text(errors="replace")
         fatal = _FATAL.search(part)
         if code or fatal:

@@ -66,7 +66,7 @@ def test_deck_covers_every_cell_at_its_condition():
 
 def test_deck_sets_its_own_solver_after_the_header():
     lines = puf_bench.deck("header.spice", "cells.spice", "/project", 0).split("\n")
-    option = lines.index(".option method=gear reltol=0.001 chgtol=1e-15")
+    option = lines.index(".option method=gear reltol=0.003 chgtol=1e-14")
     assert lines.index(".include header.spice") < option < lines.index(".include cells.spice")
     tran = [line for line in lines if line.startswith("tran ")]
     assert tran == ["tran 1n 2760n 0 0.5n"]
