@@ -10,10 +10,10 @@ a calibrator sets at every start-up from a replica column, holds the write margi
 In this kit the sg13_lv PMOS is so much weaker than the NMOS that the cell writes without boost at 1.08 to
 1.32 V at every corner, so calibration ends at code 1 and the boost is margin for the hardest cell, for
 aging and for lower supplies. The replica and an array column write at code 0 on all 16 mismatch seeds at
-sf_cold, the write-ability corner (wmargin, the clean-clone CI of 2026-12-24 at 18:16), pull-ups up to
+sf_cold, the write-ability corner (wmargin, the clean-clone CI of 2026-12-25 at 03:27), pull-ups up to
 0.60/0.13 um and accesses weakened by length to 0.15/0.35 um also wrote at code 0 there (wmargin trials,
-signoff sim, 2026-12-24, schematic), and the march at tt calibrates in 2 cycles at code 1 (signoff sim,
-2026-12-24, schematic). The boost bench checks every code on its own.
+signoff sim, 2026-12-24, schematic), and every march of that CI, at every corner and on both seeds,
+calibrates in 2 cycles at code 1. The boost bench checks every code on its own.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, the controller and calibrator are
 synthesisable SystemVerilog, and the whole macro runs in ngspice with the logic in Icarus through d_cosim.
@@ -54,41 +54,41 @@ the rest of the periphery are still schematic.
 
 ## Results
 
-Figures marked CI come from the clean-clone `.ci/run` of 2026-12-24 at 18:16, which runs every bench at
+Figures marked CI come from the clean-clone `.ci/run` of 2026-12-25 at 03:27, which ran every bench at
 every corner and sample of the limits; its report is the record, and `signoff/pending` lists every row
-that is not met yet. In that run and in the march below, the 16 data columns are the extracted drawn column
-(capacitance only) and every other block is schematic (hand-written SPICE with junction areas and estimated
-wire loads); the snm bench runs the extracted bitcell. The march cannot finish inside CI's time (see CPU
-budget below), so its figures come from `signoff sim` of the march at tt, both seeds, with the time-out
-lifted (2026-12-24, 17:17 to 18:14), on the extracted column before its periphery was rewired and the sense
-delay retimed.
+that is not met yet. That run ended SIGNOFF FAIL only because the planted code-swap fault's patch no
+longer applied to the bank driver after its BST PMOS were narrowed; the patch was remade and the
+clean-clone CI of 2026-12-25 at 04:48 ended SIGNOFF OPEN in 81 minutes (4,850 s), with the same figure in
+every row and every planted fault caught. In both runs the 16 data columns are the extracted drawn column
+(capacitance only) and every other block is schematic (hand-written SPICE with junction areas and
+estimated wire loads); the snm bench runs the extracted bitcell.
 
 | row | limit | figure | corner, samples | status |
 |---|---|---|---|---|
-| function_typical, function | power-up read, calibration, complement written and read back, response written back and every cell checked, 1 = pass | met at tt on both seeds: key read, calibration in 2 cycles at code 1, all 256 cells read back as the complement, and every cell back in its power-up state at the end (march outside CI, above). In CI every run stops at its 30-minute time-out. The other corners were last run before the row-hold fix (met at ss_cold seed 1, sf_cold seed 2 and fs_hot both seeds) | every corner, 2 | pending |
-| calibration | 64 cycles or fewer | 2 cycles, code 1, both seeds (march outside CI) | every corner, 2 | pending |
-| write_readback | 256 cells | 256 on both seeds (march outside CI) | every corner, 2 | pending |
-| bitline_low | -250 mV or higher | -41.3 and -39.3 mV at code 1 (march outside CI); code 7 reads -215.5 mV at worst in the boost bench | every corner, 2 | pending |
-| march_iterations (project) | 80,000 or fewer | 157,530 and 157,719 (march outside CI) | tt, 2 | pending |
-| read_access | 4.0 ns or less | 0.94 to 2.07 ns, worst at ss_cold, with a stand-in 3 sigma weak cell on the slowest row (CI, 2026-12-24 at 18:16); 10 ns, the capped value of a wrong read, with the planted fault (sense amplifier on swapped bit-lines) | every corner | met |
-| sense_split (project) | 150 mV or more | 220.1 mV at sf_cold, 522.1 mV at most elsewhere (CI, 2026-12-24 at 18:16) | every corner | met |
-| input_hold (project) | no input taken | 0 of 25 latched inputs take a change 0.1 ns after CLK rise (CI, 2026-12-24 at 18:16) | ss_cold | met |
-| read_snm | 80 mV or more, worst of 64 | 132.2 mV at fs_hot sample 58, worst of 320 runs on the extracted bitcell (CI, 2026-12-24 at 18:16) | every corner, 64 | met |
-| puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 5.47% flipped at worst (sample 2, high_cold), 3.52% on sample 1; 35.9 and 36.3% ones, stretch missed; ramp 2.39 to 2.43 us at every condition, longer than the 2 us of the row's definition (CI, 2026-12-24 at 18:16). The bench drives the array and header alone | tt, 2 | met, ones stretch missed |
-| standby | 2 uA or less | 0.90 uA (CI, 2026-12-24 at 18:16) | ff_hot | met |
-| supply | 90 uA or less | 111.2 uA at code 3 over 8 write and read pairs (CI, 2026-12-24 at 18:16), from 84.8 uA on the schematic column; the drawn periphery's wiring (Design failures). Idle, clock running with no command and the bus quiet: 0.077 uA (printed, no row) | tt | pending |
-| replica_write_need (project) | code 5 or less | 0 on all 16 seeds (CI, 2026-12-24 at 18:16) | sf_cold, 16 | met |
-| array_write_need (project) | 0 codes or fewer | 0 on all 16 seeds, the array column and the replica both at code 0 (CI, 2026-12-24 at 18:16) | sf_cold, 16 | met |
-| boost_step_min, boost_step_max (project) | each step 15 to 45 mV | 22.0 mV (sf_cold) to 33.6 mV (ff_hot) (CI, 2026-12-24 at 18:16); with the planted CODE1/CODE2 swap the largest step reads 77.3 to 93.5 mV at every corner | every corner | met |
-| boost_code7 (project) | -250 mV or higher | -177.0 to -215.5 mV, deepest at ff_hot (CI, 2026-12-24 at 18:16) | every corner | met |
-| warm_restart (project) | no cell changes | 0 cells in all ten runs (CI, 2026-12-24 at 18:16) | every corner, 2 | met |
-| clear_excess (project) | 300 mV or less | 70.7 to 89.8 mV, worst at ss_cold sample 2 (CI, 2026-12-24 at 18:16) | every corner, 2 | met |
-| model_access | 15% or less | model read access against the transistor read at the same corner: 2.5% (tt), 4.0% (ss_cold), 8.9% (ff_hot), 5.6% (sf_cold), 4.0% (fs_hot) (model bench, signoff sim, 2026-12-24; model in Icarus against the extracted column) | every corner | met |
-| logic_bench, logic_reset | no failure, no unknown output | 0 failures of 246 checks and 0 unknown outputs, controller around the model with its tt parameters (logic bench, signoff sim, 2026-12-24); the planted fault (calibrator code wrapping from 7 to 0) fails one check | logic | met |
-| flow_routed, flow_slack_slow, flow_slack_fast | 0 violations; slack 0 ns or more, 5% derate, 50 MHz | 0 violations; worst slack 0.379 ns at the slow library (hold, the calibrator's FAIL flop) and 0.129 ns at the fast one (hold, D[14] to DIN[14]) (flow bench, signoff sim, 2026-12-24, routed layout of the kit's stock flow) | slow and fast libraries | met |
+| function_typical, function | power-up read, calibration, complement written and read back, response written back and every cell checked, 1 = pass | met at every corner on both seeds: key read, calibration in 2 cycles at code 1, all 256 cells read back as the complement, every cell back in its power-up state at the end (CI, 2026-12-25 at 03:27) | every corner, 2 | met |
+| calibration | 64 cycles or fewer | 2 cycles, code 1, in all ten runs (CI, 2026-12-25 at 03:27) | every corner, 2 | met |
+| write_readback | 256 cells | 256 in all ten runs (CI, 2026-12-25 at 03:27) | every corner, 2 | met |
+| bitline_low | -250 mV or higher | -16.5 (ff_hot) to -26.6 mV (ss_cold) at code 1 (CI, 2026-12-25 at 03:27); code 7 reaches -218.3 mV at worst in the boost bench | every corner, 2 | met |
+| march_iterations (project) | 80,000 or fewer | 110,735 and 111,850 at tt; 102,727 to 117,359 over all ten runs (CI, 2026-12-25 at 03:27) | tt, 2 | pending |
+| read_access | 4.0 ns or less | 0.83 (ff_hot) to 1.78 ns (ss_cold), 1.14 ns at tt, with a stand-in 3 sigma weak cell on the slowest row (CI, 2026-12-25 at 03:27); 10 ns, the capped value of a wrong read, with the planted fault (sense amplifier on swapped bit-lines) | every corner | met |
+| sense_split (project) | 150 mV or more | 218.5 mV at sf_cold, 321.3 to 500.9 mV elsewhere (CI, 2026-12-25 at 03:27) | every corner | met |
+| input_hold (project) | no input taken | 0 of 25 latched inputs take a change 0.1 ns after CLK rise (CI, 2026-12-25 at 03:27) | ss_cold | met |
+| read_snm | 80 mV or more, worst of 64 | 132.2 mV at fs_hot sample 58, worst of 320 runs on the extracted bitcell (CI, 2026-12-25 at 03:27) | every corner, 64 | met |
+| puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 5.86% flipped at worst (sample 1, low_hot and high_hot), 4.69% on sample 2; 39.5 and 40.2% ones, stretch missed on sample 1; ramp 2.04 to 2.14 us at every condition, against the 2 us of the row's definition (CI, 2026-12-25 at 03:27). The bench drives the array and header alone | tt, 2 | met, ones stretch missed |
+| standby | 2 uA or less | 0.90 uA, 1.7 nA a cell (CI, 2026-12-25 at 03:27) | ff_hot | met |
+| supply | 90 uA or less | 100.8 uA at code 3 over 8 write and read pairs (CI, 2026-12-25 at 03:27), from 111.2 uA before the periphery's second layout pass and the bank driver's narrower BST PMOS, and 84.8 uA on the schematic column; the drawn periphery's wiring (Design failures). Idle, clock running with no command and the bus quiet: 0.080 uA (printed, no row) | tt | pending |
+| replica_write_need (project) | code 5 or less | 0 on all 16 seeds (CI, 2026-12-25 at 03:27) | sf_cold, 16 | met |
+| array_write_need (project) | 0 codes or fewer | 0 on all 16 seeds, the array column and the replica both at code 0 (CI, 2026-12-25 at 03:27) | sf_cold, 16 | met |
+| boost_step_min, boost_step_max (project) | each step 15 to 45 mV | 23.1 mV (sf_cold) to 33.0 mV (ff_hot) (CI, 2026-12-25 at 03:27); with the planted CODE1/CODE2 swap the largest step reads 77.4 to 93.7 mV at every corner (CI, 2026-12-25 at 04:48) | every corner | met |
+| boost_code7 (project) | -250 mV or higher | -179.2 to -218.3 mV, deepest at ff_hot (CI, 2026-12-25 at 03:27) | every corner | met |
+| warm_restart (project) | no cell changes | 0 cells in all ten runs (CI, 2026-12-25 at 03:27) | every corner, 2 | met |
+| clear_excess (project) | 300 mV or less | 69.2 to 89.3 mV, worst at ss_cold sample 2 (CI, 2026-12-25 at 03:27) | every corner, 2 | met |
+| model_access | 15% or less | model read access against the transistor read at the same corner: 1.6% (tt), 7.8% (ss_cold), 3.8% (ff_hot), 9.7% (sf_cold), 0.7% (fs_hot) (CI, 2026-12-25 at 03:27; model in Icarus against the extracted column) | every corner | met |
+| logic_bench, logic_reset | no failure, no unknown output | 0 failures of 246 checks and 0 unknown outputs, controller around the model with its tt parameters (CI, 2026-12-25 at 03:27); the planted fault (calibrator code wrapping from 7 to 0) fails one check | logic | met |
+| flow_routed, flow_slack_slow, flow_slack_fast | 0 violations; slack 0 ns or more, 5% derate, 50 MHz | 0 violations; worst slack 0.379 ns at the slow library (hold, the calibrator's FAIL flop) and 0.129 ns at the fast one (hold, D[14] to DIN[14]) (CI, 2026-12-25 at 03:27, routed layout of the kit's stock flow) | slow and fast libraries | met |
 
 The replica's write Vmin at sf_cold, the lowest supply on a 20 mV grid at which it writes both ways, is
-0.66 to 0.76 V at code 0 and 0.54 to 0.68 V at code 7 over the 16 seeds (wmargin, CI, 2026-12-24 at 18:16).
+0.66 to 0.76 V at code 0 and 0.54 to 0.68 V at code 7 over the 16 seeds (wmargin, CI, 2026-12-25 at 03:27).
 
 Calibration over 1,000 replica draws runs on the model (`make cal-sweep`, seed 1, 2026-12-24), each
 part's replica write Vmin drawn from that spread: no part ends in CAL_FAIL and every part calibrates to
@@ -100,7 +100,7 @@ The drawn column's own configuration (`signoff/column.toml`) passes in the same 
 matched on the bitcell, precharge, sense amplifier, write driver and column, NEG at code 7 through the
 extracted column no lower than -250 mV and the cell written at every corner, and the planted layout fault
 (a bank unit's plate left without its via) caught by LVS. The column is 4.05 um wide (4.2 um over the NEG
-load strip) and 225.8 um tall, with 14.6 and 15.9 fF of wiring on BL and BLB (`signoff extract`).
+load strip) and 225.8 um tall, with 13.7 and 14.4 fF of wiring on BL and BLB and 184.8 fF in all (`signoff extract`).
 
 The shortest bench of every block was also run at four crossings of supply, temperature and passives
 against process, on the schematic column before it was drawn; every row held there (Crossings document).
@@ -123,60 +123,70 @@ The periphery has 1,211 devices, down from 1,882, beside the 1,632 of the 272 ce
 | clock gate | 26 |
 | input latches, 25 of 8 | 200 |
 
-A march that finishes takes about 158,000 iterations at tt on the extracted column (157,530 and 157,719,
-signoff sim with the time-out lifted, 2026-12-24, 17:17 to 18:14), against the architecture's budget of
-80,000, and about 57 minutes each with six other simulations sharing the 8 cores. It was about 175,000 with
-a second read pass, which the march now replaces by checking every cell in the simulator after the response
-is written back (design review R27 to R29). About half of the time points fall in the 2.56 us of the VDDA
-ramp, 154 a cycle, of which about 100 sit at the 0.2 ns maximum step and about 30 follow each CLK edge. Ten
-marches need about 480 CPU-minutes and the other benches about 320, more than the 800 that 8 cores give in
-CI's 100 minutes, and the march rows come first, so eight runs fill every lane. The march's time-out is
-therefore 30 minutes, the longest that holds CI to 100 minutes, and every march run stops at it.
+The march runs its three phases at their own tolerances (`benches/march.sp`). The clear keeps gear,
+reltol 1e-3 and chgtol 1e-15 at the 0.2 ns maximum step that its first access needs. The ramp, which runs
+no access, takes reltol 5e-3 and chgtol 1e-13, and the accesses then go back to reltol 1e-3 at chgtol
+1e-14, which is also what keeps them running on the rewired column (Design failures, march stopped in the
+accesses on the rewired column). Copies of the march deck at tt, seed 1, stopped 400 ns after the ramp's
+end (decks run directly, 2026-12-25, extracted column) count the iterations of each phase: 8,269 for the
+clear, then for the 2.4 us of loose ramp 49,124 at reltol 3e-3 and chgtol 1e-14, 48,582 with abstol 1e-10
+as well, 48,382 with vntol 1e-5 too, 44,828 at reltol 5e-3 and 43,143 at chgtol 1e-13. The ramp's steps
+sit close to the 0.2 ns cap (15,590 points where the cap alone gives 12,000), so tolerances can take little
+more from it. Reltol 5e-3 with chgtol 1e-13 ran the same window at every corner (38,400 to 46,100
+iterations: tt seed 2 and seed 1 at the other four). A march that finishes takes 102,727 to 117,359
+iterations (CI), from 112,296 to 121,399 at reltol 3e-3 and chgtol 1e-14 (clean-clone CI of 2026-12-25 at
+00:04, whose machine shut down before it ended; eight of its ten marches had finished), against the architecture's 80,000.
 
-The clean-clone `.ci/run` of 2026-12-24 at 18:16 took 83 minutes on 8 cores (4,998 s): about 2 minutes to
-build the logic and the layout and run the tests, 1 for the drawn column's configuration, 76 in the macro's
-spec check and 7 for its two planted faults. Bench by bench in that run, with the cores shared (minutes
-from each run folder's first and last file):
+The clean-clone `.ci/run` of 2026-12-25 at 03:27 took 80 minutes on 8 cores (4,771 s): under a minute to
+install, build the logic and the layout, run the tests and sign off the drawn column, 72 minutes (4,301 s)
+in the macro's spec check and 8 (453 s) for its planted faults; the run of 04:48 took 81 minutes (4,850 s,
+4,368 s in the spec check and 466 s for the faults). Every bench run holds one core: the puf bench runs
+its five conditions one after the other, so the last two marches have a core each once they start instead
+of sharing the cores with ten puf processes, and all ten finish. Bench by bench in that run (minutes from
+each run folder's first and last file; iterations from the logs):
 
 | bench | runs | minutes a run | Newton iterations a run |
 |---|---|---|---|
-| march | 10 | 30, every run stopped at its time-out | about 158,000 to finish |
-| puf | 2 samples of 5 conditions at once | 32.5 | 52,616 to 57,203 a condition |
-| wmargin | 16 | 5.4 to 13.2 | |
-| supply | 1 | 21.7 | 25,965 |
-| restart | 10 | 2.7 to 3.3 | 111,875 to 124,987 |
-| read | 5 | 3.2 to 3.8 | 7,253 to 8,093 |
-| standby | 1 | 3.9 | |
-| hold | 1 | 2.1 | |
-| boost | 5 | 0.9 to 1.4 | 25,204 to 25,423 |
-| snm | 320 | under a minute | |
+| march | 10 | 30.5 to 34.6 | 102,727 to 117,359 |
+| puf | 2 samples of 5 conditions in turn | 35.5 and 35.7 | 29,756 to 32,040 a condition |
+| supply | 1 | 9.7 | 31,822 |
+| model | 5 | 3.4 to 3.9 | 50,793 to 54,607 |
+| read | 5 | 2.5 to 2.8 | 7,029 to 7,604 |
+| restart | 10 | 2.1 to 2.3 | 111,077 to 124,467 |
+| wmargin | 16 | 1.8 to 2.1 | |
+| standby | 1 | 1.5 | 3,621 |
+| hold | 1 | 1.3 | 1,699 |
+| flow | 1 | 1.0 | |
+| boost | 5 | 0.8 to 1.0 | 25,197 to 25,394 |
+| snm | 320 | under a minute, 4.0 in all | |
 
 ### PUF bench setting
 
-The puf bench runs each condition at gear, reltol 1e-3, chgtol 1e-15 and a 0.5 ns maximum step, set in
-the decks it writes. Each condition's 256 bits equal those of a run at gear and reltol 1e-4 on both
-configured samples, in 17% fewer iterations (decks run directly, one process each, tt, 2026-12-24,
-schematic, on the netlist before the periphery cut; CPU minutes on a busy machine). At sample 2 high_cold
-the reference at the default chgtol stops at 624 ns, so that condition is compared with a reference at
-chgtol 1e-15.
+The puf bench runs each condition at gear, reltol 3e-3, chgtol 1e-14 and a 0.5 ns maximum step, set in the
+decks it writes, and runs the five conditions one after the other. Each condition's 256 bits equal those
+of the previous setting (reltol 1e-3, chgtol 1e-15), in 40 to 46% fewer iterations (decks that the bench
+wrote, run directly, one process each, tt, 2026-12-25, extracted column); that setting had given the bits
+of a run at reltol 1e-4 on both samples on the schematic column (2026-12-24). Both samples' figures are
+the same under either setting: 5.86% and 4.69% flipped at worst, 39.5 and 40.2% ones, ramp 2.04 to 2.14
+us. A condition took about 8.5 minutes against 14 with 9 to 16 processes on the 8 cores.
 
-| sample | condition | bits equal | ones | reference iterations, CPU min | setting's iterations, CPU min |
+| sample | condition | bits equal | ones | previous setting's iterations | setting's iterations |
 |---|---|---|---|---|---|
-| 1 | nominal | yes | 128 | 64,318, 20.0 | 54,030, 15.0 |
-| 1 | low_cold | yes | 130 | 66,537, 18.9 | 54,666, 14.3 |
-| 1 | low_hot | yes | 129 | 63,191, 17.9 | 53,295, 14.9 |
-| 1 | high_cold | yes | 128 | 67,038, 22.4 | 56,757, 14.9 |
-| 1 | high_hot | yes | 129 | 62,914, 20.6 | 52,772, 14.1 |
-| 2 | nominal | yes | 130 | 64,397, 18.4 | 53,397, 14.4 |
-| 2 | low_cold | yes | 127 | 65,921, 18.0 | 54,764, 15.2 |
-| 2 | low_hot | yes | 127 | 64,176, 21.3 | 52,896, 17.3 |
-| 2 | high_cold | yes | 127 | 106,707, 30.4 | 54,261, 18.3 |
-| 2 | high_hot | yes | 128 | 63,284, 21.0 | 52,770, 17.3 |
+| 1 | nominal | yes | 101 | 53,082 | 31,655 |
+| 1 | low_cold | yes | 100 | 56,005 | 32,040 |
+| 1 | low_hot | yes | 114 | 52,237 | 30,016 |
+| 1 | high_cold | yes | 101 | 57,006 | 30,871 |
+| 1 | high_hot | yes | 114 | 53,129 | 30,044 |
+| 2 | nominal | yes | 103 | 53,934 | 31,405 |
+| 2 | low_cold | yes | 99 | 55,935 | 31,852 |
+| 2 | low_hot | yes | 108 | 53,499 | 29,756 |
+| 2 | high_cold | yes | 98 | 56,920 | 31,810 |
+| 2 | high_hot | yes | 108 | 53,410 | 30,408 |
 
-Settings that would be cheaper stop sample 2 at high_cold: gear at 1e-3 with a 1 ns step (562 ns), trap at
-1e-3 with 1 or 2 ns (625 and 532 ns). Of two more seeds run at high_cold with the chosen setting, 105 ran
-to its end and 104 stopped at 674 ns (listed in `signoff/pending`). A condition costs 14 to 18
-CPU-minutes, against an aim of 8.
+Settings that would be cheaper stopped a sample at high_cold on the schematic column: gear at 1e-3 with a
+1 ns step (562 ns), trap at 1e-3 with 1 or 2 ns (625 and 532 ns). Two seeds outside the configuration, 104
+and 105, run all five conditions to their ends with this setting (29,801 to 32,375 iterations, same runs);
+the previous setting stopped seed 104 at 674 ns into high_cold.
 
 ## Running it
 
@@ -185,8 +195,8 @@ ngspice, Icarus Verilog and the `signoff` command on the path). The first runs t
 on both mismatch seeds with its time-out lifted. It shows the SoC driver's progress as each phase ends
 (reset released, power-up read, calibration, each row read back), with the simulated time, and then prints
 each run's 256-bit response, calibrated code and read-back result. It fails only when the function fails,
-not when a budget row such as march_iterations is missed. Expect about 45 to 55 minutes on an otherwise idle
-8-core machine, because both seeds run at once. The second passes the tests (the Python measurement code
+not when a budget row such as march_iterations is missed. Expect about 30 to 35 minutes on an otherwise
+idle 8-core machine, because both seeds run at once (31 to 35 minutes a run in CI). The second passes the tests (the Python measurement code
 and the controller's quick Icarus tests).
 
 ```

@@ -12,7 +12,7 @@ SPICE with junction areas and estimated wire loads), the extracted column (the d
 capacitance only, standing in for all 16 data columns, with the rest of the core schematic), the flow
 (the controller through the kit's stock OpenROAD flow) or the model (the real-number SystemVerilog model
 of the core, with parameters from block runs at one corner). "CI" is the clean-clone CI run of
-2026-12-24 at 18:16, which runs every bench at every corner on the extracted column. A figure that misses
+2026-12-25 at 03:27, which ran every bench at every corner on the extracted column. A figure that misses
 its limit is marked as such, with the reason.
 
 ## Block diagram
@@ -81,10 +81,10 @@ low writes D to row A at the calibrated boost code. Every cycle is 20 ns and car
 | cycle | 20 ns | one access a cycle at 50 MHz |
 | input set-up to CLK rise at the pins | 0.10 ns | hold bench at ss_cold, ff_hot, sf_cold and fs_hot, signoff sim, 2026-12-24, schematic |
 | input hold after CLK rise at the pins | 0.1 ns | same runs; row input_hold at ss_cold met in CI (0 of 25 latched inputs take a change 0.1 ns after CLK rise) |
-| read access, wordline rise to valid sense output | 0.94 to 2.07 ns, worst at ss_cold, limit 4.0 ns | read bench, CI, every corner, extracted column, with a stand-in 3 sigma weak cell on the slowest row |
-| CLK rise to wordline rise | 1.17 ns at tt, 1.41 ns at sf_cold | model bench at tt (2026-12-24 22:29 UTC) and sf_cold (23:11 UTC), parameter wl_delay_ns, signoff sim, extracted column |
-| bit-line split at SAE | 220.1 mV at sf_cold, up to 522.1 mV elsewhere, limit 150 mV | read bench, CI, extracted column |
-| model read access against transistors | 2.5% (tt), 4.0% (ss_cold), 8.9% (ff_hot), 5.6% (sf_cold), 4.0% (fs_hot), limit 15% | model bench, signoff sim, 2026-12-24, model against the extracted column; 9.7% at sf_cold in the run of 23:11 UTC that made the sf_cold parameter file |
+| read access, wordline rise to valid sense output | 0.83 (ff_hot) to 1.78 ns (ss_cold), 1.14 ns at tt, limit 4.0 ns | read bench, CI, every corner, extracted column, with a stand-in 3 sigma weak cell on the slowest row |
+| CLK rise to wordline rise | 1.13 ns at tt, 1.42 ns at sf_cold | model bench, CI, parameter wl_delay_ns, extracted column |
+| bit-line split at SAE | 218.5 mV at sf_cold, 321.3 to 500.9 mV elsewhere, limit 150 mV | read bench, CI, extracted column |
+| model read access against transistors | 1.6% (tt), 7.8% (ss_cold), 3.8% (ff_hot), 9.7% (sf_cold), 0.7% (fs_hot), limit 15% | model bench, CI, model against the extracted column |
 
 The read below is the read bench's read of row 15 at tt. The wordline opens about 1.2 ns after CLK rise,
 BL falls while BLB stays high, SAE fires at a split of about 440 mV and Q15 falls from the previous
@@ -111,15 +111,15 @@ so the SoC waits for READY.
 | calibration | 2 at 1.08 to 1.32 V, 16 at most | each step writes the replica detector to the complement of RQ and back at the present code, from code 0 up (16 cycles when code 7 fails, logic bench, model) |
 | memory | | READY high |
 
-At code 1, where calibration has ended in every march run so far, READY rises 156 cycles (3.12 us) after the first clear access.
+At code 1, where calibration ended in every march run of CI, READY rises 156 cycles (3.12 us) after the first clear access.
 The first calibration step whose two writes pass ends calibration at that code plus one, saturating at 7.
 If code 7 fails, CAL_FAIL rises with CAL_CODE at 7, after 16 calibration cycles. The limit is 64 cycles.
 
 | figure | value | source |
 |---|---|---|
-| calibration | 2 cycles at code 1, both seeds, limit 64 | march at tt with the time-out lifted, signoff sim, 2026-12-24, 17:17 to 18:14, extracted column. Pending, because CI has no figure: every march run there stops at its 30-minute time-out |
-| write and read-back after start-up | 256 of 256 cells, both seeds | same march runs. Pending for the same reason; the other corners were last run before the row-hold fix |
-| ramp time | 2.39 to 2.43 us at the five puf conditions, against the 2 us of the PUF row's definition | puf bench, CI, tt, extracted column. Open: the drawn column adds capacitance on VDDA, and a larger feeder bucket has not been run |
+| calibration | 2 cycles at code 1 at every corner on both seeds, limit 64 | march, CI, every corner, 2 seeds, extracted column |
+| write and read-back after start-up | 256 of 256 cells in all ten runs, and every cell back in its power-up state after the response is written back | same march runs |
+| ramp time | 2.04 to 2.14 us at the five puf conditions, against the 2 us of the PUF row's definition | puf bench, CI, tt, extracted column, with the feeder's 5.55 um bucket |
 
 ## Write assist
 
@@ -151,9 +151,9 @@ the wordline closes.
 
 | figure | value | source |
 |---|---|---|
-| step between neighbouring codes | 22.0 mV (sf_cold) to 33.6 mV (ff_hot), limits 15 and 45 mV | boost bench, CI, every corner |
-| NEG at code 7 | -177.0 to -215.5 mV, deepest at ff_hot, limit -250 mV | boost bench, CI, every corner |
-| bit-line low at the calibrated code | -41.3 and -39.3 mV at code 1 | march at tt, both seeds, signoff sim, 2026-12-24, extracted column. Pending, because CI has no figure (march time-out) |
+| step between neighbouring codes | 23.1 mV (sf_cold) to 33.0 mV (ff_hot), limits 15 and 45 mV | boost bench, CI, every corner |
+| NEG at code 7 | -179.2 to -218.3 mV, deepest at ff_hot, limit -250 mV | boost bench, CI, every corner |
+| bit-line low at the calibrated code | -16.5 (ff_hot) to -26.6 mV (ss_cold) at code 1, limit -250 mV | march, CI, every corner, 2 seeds, extracted column |
 | replica write need | code 0 on all 16 seeds | wmargin bench, CI, sf_cold, 16 seeds |
 | array write need | code 0 on all 16 seeds | same runs |
 | replica write Vmin | 0.66 to 0.76 V at code 0, 0.54 to 0.68 V at code 7, over the 16 seeds | same runs |
@@ -202,10 +202,10 @@ UTC).
 
 | figure | value | source |
 |---|---|---|
-| supply current at 50 MHz, alternating writes and reads | 111.2 uA at tt, code 3, limit 90 uA, **not met** | supply bench, CI, tt, extracted column. The drawn periphery's wiring is the cause (84.8 uA on the schematic column); shorter bit-line and data wiring and shared diffusions in the periphery are not drawn yet |
-| idle, clock running with CEN high and the bus quiet | 0.077 uA | supply bench, CI, tt, extracted column (printed, no row) |
-| standby, bit-lines precharged, wordlines low | 0.90 uA at ff_hot, limit 2 uA | standby bench, CI, ff_hot, extracted column |
-| controller through start-up | 107.6 uW | flow bench, signoff sim, 2026-12-24, typical library, routed netlist's own start-up activity |
+| supply current at 50 MHz, alternating writes and reads | 100.8 uA at tt, code 3, limit 90 uA, **not met** | supply bench, CI, tt, extracted column. The drawn periphery's wiring is the cause (84.8 uA on the schematic column); the columns' precharge and sense amplifiers and the timing block draw over half of it |
+| idle, clock running with CEN high and the bus quiet | 0.080 uA | supply bench, CI, tt, extracted column (printed, no row) |
+| standby, bit-lines precharged, wordlines low | 0.90 uA at ff_hot (1.7 nA a cell), limit 2 uA | standby bench, CI, ff_hot, extracted column |
+| controller through start-up | 107.6 uW | flow bench, CI, typical library, routed netlist's own start-up activity |
 | controller in memory mode, clock gated | 0.85 uW, of which 51.5 nW leakage (230 nW at the slow library and 125 C) | same run |
 
 ## PUF
@@ -215,9 +215,9 @@ have no device noise, so the flipped share shows drift with supply and temperatu
 
 | figure | value | source |
 |---|---|---|
-| flipped bits against the 1.2 V, 27 C response, worst of the four supply and temperature extremes | 5.47% on sample 2 (high_cold), 3.52% on sample 1, limit 12%; stretch 6% met | puf bench, CI, tt, 2 samples |
-| share of ones | 35.9% and 36.3%, stretch 40 to 60% **missed** | same runs. The drawn cell's power-up bias towards 0 is not yet placed (48.8 and 51.6% on the schematic column) |
-| ramp time | 2.39 to 2.43 us | same runs, see Start-up |
+| flipped bits against the 1.2 V, 27 C response, worst of the four supply and temperature extremes | 5.86% on sample 1 (low_hot and high_hot), 4.69% on sample 2 (low_cold), limit 12%; stretch 6% met | puf bench, CI, tt, 2 samples |
+| share of ones | 39.5% (sample 1) and 40.2% (sample 2), stretch 40 to 60% **missed** on sample 1 | same runs. The drawn cell's power-up bias towards 0 is not yet placed (48.8 and 51.6% on the schematic column) |
+| ramp time | 2.04 to 2.14 us | same runs, see Start-up |
 
 The puf bench drives the array and its header alone, not the whole macro. Figures for each extreme on its
 own are not recorded beside the worst.
@@ -241,11 +241,9 @@ read run and 25,299 for each boost run).
 
 ## Open items
 
-The whole-macro rows (function, calibration, write read-back, bit-line low and the march's iteration
-budget) have figures only from marches run outside CI, because a march takes about 158,000 Newton
-iterations against a budget of 80,000 and cannot finish inside CI's time. The supply current misses its
-limit and the share of ones misses its stretch, as stated above. A reset during the ramp and the release
-of the bit-line hold have figures only from whole-core trials outside the configuration, the crossing
-runs have not been repeated on the extracted column, and the row decoder still adds its wordline wire
-estimate on top of the extracted wordline, so the wordlines are simulated slower than drawn. The replica
-column and the periphery other than the drawn data column are still schematic.
+The march's budget of 80,000 Newton iterations is missed (102,727 to 117,359 in CI), though every
+whole-macro row is met there. The supply current misses its limit and the share of ones misses its
+stretch on one sample, as stated above. A reset during the ramp and the release of the bit-line hold
+have figures only from whole-core trials outside the configuration, and the crossing runs have not been
+repeated on the extracted column. The replica column and the periphery other than the drawn data column
+are still schematic.
