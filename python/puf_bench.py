@@ -37,8 +37,8 @@ def deck(header, netlist, root, index):
     lines = [
         f"* puf: power-up response at {vdd} V, {temp} C",
         f".include {header}",
-        "* Gear at 3e-3 with a 1e-14 charge floor keeps the bits of the 1e-3 run (and so of the 1e-4 run) in fewer",
-        "* iterations; trap or a longer step stops some draws early in the ramp",
+        "* Gear at 3e-3 with a 1e-14 charge floor keeps the bits of the 1e-3 setting, which kept those of the 1e-4 run,",
+        "* in fewer iterations; trap or a longer step stops some draws early in the ramp",
         f".option method={METHOD} reltol={RELTOL} chgtol={CHGTOL}",
         f".include {netlist}",
         *(f".include {root}/spice/{block}.sp" for block in ("replica_column", "array")),
