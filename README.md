@@ -76,7 +76,7 @@ estimated wire loads); the snm bench runs the extracted bitcell.
 | read_snm | 80 mV or more, worst of 64 | 132.2 mV at fs_hot sample 58, worst of 320 runs on the extracted bitcell (CI, 2026-12-25 at 03:27) | every corner, 64 | met |
 | puf_drift, puf_drift_stretch, puf_ones | 12% (stretch 6%) flipped; 40 to 60% ones | 5.86% flipped at worst (sample 1, low_hot and high_hot), 4.69% on sample 2; 39.5 and 40.2% ones, stretch missed on sample 1; ramp 2.04 to 2.14 us at every condition, against the 2 us of the row's definition (CI, 2026-12-25 at 03:27). The bench drives the array and header alone | tt, 2 | met, ones stretch missed |
 | standby | 2 uA or less | 0.90 uA, 1.7 nA a cell (CI, 2026-12-25 at 03:27) | ff_hot | met |
-| supply | 90 uA or less | 100.8 uA at code 3 over 8 write and read pairs (CI, 2026-12-25 at 03:27), from 111.2 uA before the periphery's second layout pass and the bank driver's narrower BST PMOS, and 84.8 uA on the schematic column; the drawn periphery's wiring (Design failures). Idle, clock running with no command and the bus quiet: 0.080 uA (printed, no row) | tt | pending |
+| supply | 90 uA or less | 100.8 uA at code 3 over 8 write and read pairs (CI, 2026-12-25 at 03:27), from 111.2 uA (CI, 2026-12-24 at 18:16) before the periphery's second layout pass and the bank driver's narrower BST PMOS, and 84.8 uA on the schematic column; the drawn periphery's wiring (Design failures). Idle, clock running with no command and the bus quiet: 0.080 uA (printed, no row) | tt | pending |
 | replica_write_need (project) | code 5 or less | 0 on all 16 seeds (CI, 2026-12-25 at 03:27) | sf_cold, 16 | met |
 | array_write_need (project) | 0 codes or fewer | 0 on all 16 seeds, the array column and the replica both at code 0 (CI, 2026-12-25 at 03:27) | sf_cold, 16 | met |
 | boost_step_min, boost_step_max (project) | each step 15 to 45 mV | 23.1 mV (sf_cold) to 33.0 mV (ff_hot) (CI, 2026-12-25 at 03:27); with the planted CODE1/CODE2 swap the largest step reads 77.4 to 93.7 mV at every corner (CI, 2026-12-25 at 04:48) | every corner | met |
@@ -123,19 +123,20 @@ The periphery has 1,211 devices, down from 1,882, beside the 1,632 of the 272 ce
 | clock gate | 26 |
 | input latches, 25 of 8 | 200 |
 
-The march runs its three phases at their own tolerances (`benches/march.sp`). The clear keeps gear,
-reltol 1e-3 and chgtol 1e-15 at the 0.2 ns maximum step that its first access needs. The ramp, which runs
-no access, takes reltol 5e-3 and chgtol 1e-13, and the accesses then go back to reltol 1e-3 at chgtol
-1e-14, which is also what keeps them running on the rewired column (Design failures, march stopped in the
+The march runs its three phases at their own tolerances (`benches/march.sp`). The clear keeps gear, reltol
+1e-3 and chgtol 1e-15 at the 0.2 ns maximum step that its first access needs. The ramp, which runs no
+access, takes reltol 5e-3 and chgtol 1e-13, and the accesses then go back to reltol 1e-3 at chgtol 1e-14,
+which is also what keeps them running on the rewired column (Design failures, march stopped in the
 accesses on the rewired column). Copies of the march deck at tt, seed 1, stopped 400 ns after the ramp's
 end (decks run directly, 2026-12-25, extracted column) count the iterations of each phase: 8,269 for the
 clear, then for the 2.4 us of loose ramp 49,124 at reltol 3e-3 and chgtol 1e-14, 48,582 with abstol 1e-10
 as well, 48,382 with vntol 1e-5 too, 44,828 at reltol 5e-3 and 43,143 at chgtol 1e-13. The ramp's steps
-sit close to the 0.2 ns cap (15,590 points where the cap alone gives 12,000), so tolerances can take little
-more from it. Reltol 5e-3 with chgtol 1e-13 ran the same window at every corner (38,400 to 46,100
+sit close to the 0.2 ns cap (15,590 points where the cap alone gives 12,000), so tolerances can take
+little more from it. Reltol 5e-3 with chgtol 1e-13 ran the same window at every corner (38,400 to 46,100
 iterations: tt seed 2 and seed 1 at the other four). A march that finishes takes 102,727 to 117,359
 iterations (CI), from 112,296 to 121,399 at reltol 3e-3 and chgtol 1e-14 (clean-clone CI of 2026-12-25 at
-00:04, whose machine shut down before it ended; eight of its ten marches had finished), against the architecture's 80,000.
+00:04, whose machine shut down before it ended; eight of its ten marches had finished), against the
+architecture's 80,000.
 
 The clean-clone `.ci/run` of 2026-12-25 at 03:27 took 80 minutes on 8 cores (4,771 s): under a minute to
 install, build the logic and the layout, run the tests and sign off the drawn column, 72 minutes (4,301 s)
