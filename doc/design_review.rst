@@ -415,10 +415,9 @@ built and whether its test passes.
      - Delay the inputs to the latches by about the clock gate's delay, so the hold at the pins is
        0.1 ns or less at ss_cold.
      - Built. The latches' pull-down closes on the clock gate's own NAND output, one stage ahead of CLKC,
-       and a falling input reaches them through a slow pull-up, so the hold at the pins is 0.1 ns and the
-       set-up 0.10 ns against CLK. The hold bench changes every latched input 0.1 ns after CLK rise and
-       none is taken at ss_cold, ff_hot, sf_cold or fs_hot (signoff sim, 2026-12-24, schematic; row
-       input_hold at ss_cold).
+       and a falling input reaches them through a slow pull-up, so the hold at the pins is 0.1 ns. The
+       hold bench changes every latched input 0.1 ns after CLK rise and none is taken at ss_cold,
+       ff_hot, sf_cold or fs_hot (signoff sim, 2026-12-24, schematic; row input_hold at ss_cold).
    * - R26
      - The sense ramp has no mismatch in the read bench: sense_split reads 159.8 mV at sf_cold, and a
        2 sigma fast ramp PMOS (about 12 mV of threshold sigma) fires early enough to leave less than

@@ -25,8 +25,9 @@ set_input_delay -clock clk -min 0.0 $soc_inputs
 set_output_delay -clock clk -max 6.0 $soc_outputs
 set_output_delay -clock clk -min 0.0 $soc_outputs
 
-# Core side: its latches close at CLK rise with 0.1 ns of set-up and of hold at
-# the pins, and we add 0.2 and 0.1 ns for the wiring between.
+# Core side: its latches close at CLK rise with 0.1 ns of hold at the pins, and
+# an input settled 0.20 ns ahead of CLK rise is taken at every corner. With
+# 0.1 ns for the wiring between, that asks 0.3 ns before and 0.2 ns after.
 set_output_delay -clock clk -max 0.3 $core_outputs
 set_output_delay -clock clk -min -0.2 $core_outputs
 

@@ -29,7 +29,9 @@ module tupnbl_model #(
 
     localparam int UNITS = 7;
 
-    // parameters, each with the model bench's deck that sets it
+    // parameters, each with the model bench's deck that sets it; the boost deck is the boost bench,
+    // whose own sources release the clamp 1.1 ns after WE, so its NEG is deeper than through the
+    // core's timing block
     real vdd_run;             // supply of the runs
     real wl_delay_ns;         // read: CLK rise to wordline rise
     real wl_turn_on_ns;       // read: wordline rise to the start of the cell's steady current, extrapolated

@@ -51,7 +51,7 @@ its limit is marked as such, with the reason.
 | WEN | in | write enable, active low, memory mode |
 | A[3:0] | in | row address |
 | D[15:0] | in | write data |
-| PUF_REQ | in | in memory mode, runs the start-up sequence again (working data is lost); ignored during start-up |
+| PUF_REQ | in | in memory mode, runs the start-up sequence again (working data is lost) if held high until READY falls; a one-cycle request launched at CLK rise is ignored; ignored during start-up |
 | Q[15:0] | out | read data and, while PUF_VALID is high, one word of the power-up response |
 | READY | out | start-up done, memory mode |
 | PUF_VALID | out | a response word is on Q, rows 0 to 15 in turn |
@@ -79,8 +79,8 @@ low writes D to row A at the calibrated boost code. Every cycle is 20 ns and car
 | parameter | figure | source |
 |---|---|---|
 | cycle | 20 ns | one access a cycle at 50 MHz |
-| input set-up to CLK rise at the pins | 0.10 ns | hold bench at ss_cold, ff_hot, sf_cold and fs_hot, signoff sim, 2026-12-24, schematic |
-| input hold after CLK rise at the pins | 0.1 ns | same runs; row input_hold at ss_cold met in CI (0 of 25 latched inputs take a change 0.1 ns after CLK rise) |
+| input set-up to CLK rise at the pins | more than 0.10 ns: an input that changes 0.10 ns before CLK rise at the pins is not taken at ss_cold and sf_cold | hold deck with every latched input changed before CLK rise at ss_cold (signoff sim, 2026-12-25 at 20:21, schematic) and a whole-core run with kit buffers on its pins and one mismatch draw, below |
+| input hold after CLK rise at the pins | 0.1 ns | hold bench at ss_cold, ff_hot, sf_cold and fs_hot, signoff sim, 2026-12-24, schematic; row input_hold at ss_cold met in CI (0 of 25 latched inputs take a change 0.1 ns after CLK rise) |
 | read access, wordline rise to valid sense output | 0.83 (ff_hot) to 1.78 ns (ss_cold), 1.14 ns at tt, limit 4.0 ns | read bench, CI, every corner, extracted column, with a stand-in 3 sigma weak cell on the slowest row |
 | CLK rise to wordline rise | 1.13 ns at tt, 1.42 ns at sf_cold | model bench, CI, parameter wl_delay_ns, extracted column |
 | bit-line split at SAE | 218.5 mV at sf_cold, 321.3 to 500.9 mV elsewhere, limit 150 mV | read bench, CI, extracted column |
@@ -96,10 +96,20 @@ The clock gate inside the core passes CLK only in cycles with an access, so CLKC
 The input latches close one stage earlier, on the gate's own NAND output, which is what keeps the hold at
 the pins at 0.1 ns. An SoC flip-flop launching at CLK rise meets it without hold buffers.
 
+The same early close cuts off a rising input that arrives late. With every latched input changed 0.10 ns
+before CLK rise at ss_cold, DIN0 and the even DIN up to DIN14 still sit at 0.72 V of 1.08 V 4 ns after CLK
+rise in the hold deck (500 ohm sources, 2,420 Newton iterations), and a whole core with kit buffers on its
+pins (sg13g2_buf_2, CLK through sg13g2_buf_8) and one mismatch draw keeps the old value in most of its 25
+latches at ss_cold and sf_cold. With the change 0.20 ns before CLK rise every latch takes its input in
+both. An SoC flip-flop's output settles most of a cycle ahead of CLK rise, so this costs nothing in use.
+
 ## Start-up
 
 Start-up begins at the release of RST_N (after the controller's two-flop reset synchroniser) or at a
-PUF_REQ in memory mode. During start-up the controller drives the core itself and ignores CEN and PUF_REQ,
+PUF_REQ in memory mode held high until READY falls. In memory mode the controller's clock is gated: its
+gate takes PUF_REQ in the low phase, the gated clock first rises at the next CLK rise and the flip-flops
+sample PUF_REQ at the CLK fall after that, so a one-cycle request launched at CLK rise has gone by then
+and is ignored. During start-up the controller drives the core itself and ignores CEN and PUF_REQ,
 so the SoC waits for READY.
 
 | phase | cycles | what happens |
@@ -143,6 +153,13 @@ Run: signoff sim of the boost bench at each corner, 2026-12-24, 23:14 to 23:19 U
 the bank driver schematic, 25,218 to 25,499 Newton iterations a corner. The cell flipped at all eight codes
 at every corner. The steps between neighbouring codes are 22.9 to 32.9 mV in these runs.
 
+These levels come from the boost bench, whose write timing is set by its own sources with the clamp
+released 1.1 ns after WE. Through the core's own timing the clamp lets go while the low bit-line is still
+discharging, so every code gives a shallower NEG than the table shows, most at code 1 at ff_hot and
+sf_cold (a whole-core write of row 15 with every column flipping, extracted column, one mismatch draw).
+No requirement is missed by it: the cell writes without boost, and every march writes all 256 cells at
+the calibrated code 1 (CI, 2026-12-25 at 03:27).
+
 The write at code 7 below comes from the same boost bench at tt. The cell has already flipped when the
 plates fall, and NEG then takes the low bit-line to -0.20 V, from which it relaxes towards ground before
 the wordline closes.
@@ -151,8 +168,8 @@ the wordline closes.
 
 | figure | value | source |
 |---|---|---|
-| step between neighbouring codes | 23.1 mV (sf_cold) to 33.0 mV (ff_hot), limits 15 and 45 mV | boost bench, CI, every corner |
-| NEG at code 7 | -179.2 to -218.3 mV, deepest at ff_hot, limit -250 mV | boost bench, CI, every corner |
+| step between neighbouring codes | 23.1 mV (sf_cold) to 33.0 mV (ff_hot), limits 15 and 45 mV: met in the boost bench's timing; in a write through the core's timing the step from code 0 to 1 fails the 15 mV at ff_hot and sf_cold | boost bench, CI, every corner |
+| NEG at code 7 | -179.2 to -218.3 mV, deepest at ff_hot, limit -250 mV, in the boost bench's timing; shallower through the core's timing | boost bench, CI, every corner |
 | bit-line low at the calibrated code | -16.5 (ff_hot) to -26.6 mV (ss_cold) at code 1, limit -250 mV | march, CI, every corner, 2 seeds, extracted column |
 | replica write need | code 0 on all 16 seeds | wmargin bench, CI, sf_cold, 16 seeds |
 | array write need | code 0 on all 16 seeds | same runs |
@@ -170,8 +187,9 @@ write Vmin at sf_cold over the wmargin bench's 16 seeds (0.66 to 0.76 V at code 
 code 7, CI), put the mean at the middle of each range and the standard deviation at the range over 3.53,
 the expected range of 16 normal draws, and run both in a straight line from code 0 to code 7. A part's
 Vmin at a code is the mean plus z standard deviations. The model's write time at that code (wordline
-rise to the cell's flip, from the boost bench run inside the model bench) belongs to the mean part, and a
-part's write time grows as the supply's headroom over its own Vmin shrinks:
+rise to the cell's flip, from the boost bench run inside the model bench, in that bench's own write
+timing, as are the model's other boost parameters) belongs to the mean part, and a part's write time
+grows as the supply's headroom over its own Vmin shrinks:
 
     t(part, code) = write_ns(code) x (VDD - Vmin_mean(code)) / (VDD - Vmin_part(code))
 
