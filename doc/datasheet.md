@@ -79,7 +79,7 @@ low writes D to row A at the calibrated boost code. Every cycle is 20 ns and car
 | parameter | figure | source |
 |---|---|---|
 | cycle | 20 ns | one access a cycle at 50 MHz |
-| input set-up to CLK rise at the pins | more than 0.10 ns: an input that changes 0.10 ns before CLK rise at the pins is not taken at ss_cold and sf_cold | hold deck with every latched input changed before CLK rise at ss_cold (signoff sim, 2026-12-25 at 20:21, schematic) and a whole-core run with kit buffers on its pins and one mismatch draw, below |
+| input set-up to CLK rise at the pins | more than 0.10 ns: an input that changes 0.10 ns before CLK rise at the pins is not taken at ss_cold and sf_cold | hold deck with every latched input changed before CLK rise at ss_cold (ngspice on a copy of the signoff sim deck, 2026-12-25 at 20:21, schematic) and a whole-core run with kit buffers on its pins and one mismatch draw, below |
 | input hold after CLK rise at the pins | 0.1 ns | hold bench at ss_cold, ff_hot, sf_cold and fs_hot, signoff sim, 2026-12-24, schematic; row input_hold at ss_cold met in CI (0 of 25 latched inputs take a change 0.1 ns after CLK rise) |
 | read access, wordline rise to valid sense output | 0.83 (ff_hot) to 1.78 ns (ss_cold), 1.14 ns at tt, limit 4.0 ns | read bench, CI, every corner, extracted column, with a stand-in 3 sigma weak cell on the slowest row |
 | CLK rise to wordline rise | 1.13 ns at tt, 1.42 ns at sf_cold | model bench, CI, parameter wl_delay_ns, extracted column |
