@@ -98,9 +98,10 @@ the pins at 0.1 ns. An SoC flip-flop launching at CLK rise meets it without hold
 
 The same early close cuts off a rising input that arrives late. With every latched input changed 0.10 ns
 before CLK rise at ss_cold, DIN0 and the even DIN up to DIN14 still sit at 0.72 V of 1.08 V 4 ns after CLK
-rise in the hold deck (500 ohm sources, 2,420 Newton iterations), and a whole core with kit buffers on its
-pins (sg13g2_buf_2, CLK through sg13g2_buf_8) and one mismatch draw keeps the old value in most of its 25
-latches at ss_cold and sf_cold. With the change 0.20 ns before CLK rise every latch takes its input in
+rise in the hold deck (500 ohm sources, 2,420 Newton iterations, schematic), and a whole core with kit
+buffers on its pins (sg13g2_buf_2, CLK through sg13g2_buf_8) and one mismatch draw, a run outside the
+project's benches whose column view is not recorded, keeps the old value in most of its 25 latches at
+ss_cold and sf_cold. With the change 0.20 ns before CLK rise every latch takes its input in
 both. An SoC flip-flop's output settles most of a cycle ahead of CLK rise, so this costs nothing in use.
 
 ## Start-up
